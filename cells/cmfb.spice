@@ -12,14 +12,14 @@ xon vdum outn sn vss sg13_lv_nmos w=40u l=1u ng=4 ; matches xop
 xrn vcmfb vocm sn vss sg13_lv_nmos w=40u l=1u ng=4 ; matches xop
 
 * mirror into the controlled load halves
-xdcs ydc vcmfb vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 ; 8 slices, copy of the bias vbp diode at 100 uA
-xdcd vcmfb vcmfb ydc vdd sg13_lv_pmos w=160u l=0.3u ng=32 ; drain unit of the 8 slices
+xdcs ydc vcmfb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12 ; 12 load slices, copy of the bias vbp diode at 100 uA
+xdcd vcmfb vcmfb ydc vdd sg13_lv_pmos w=360u l=0.3u ng=72 ; m=6 drain unit of the 12 slices
 
 * match the output-side drains
 * The output-side drains go to a copy of the vcmfb diode rather than to vdd. With equal drain
 * voltages on both sides of each pair the CM error at tt falls from 21 mV to 1.5 mV.
-xdos ydo vdum vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 ; matches xdcs
-xdod vdum vdum ydo vdd sg13_lv_pmos w=160u l=0.3u ng=32 ; matches xdcd
+xdos ydo vdum vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12 ; matches xdcs
+xdod vdum vdum ydo vdd sg13_lv_pmos w=360u l=0.3u ng=72 ; matches xdcd
 
 * add wire loads
 xwsp sp vss cparasitic c=5f ; tail node
