@@ -1,11 +1,12 @@
 # Baseband low-pass filter
 
 CONFIG := signoff/bblpf.toml
+CONFIGS := signoff/bblpf.toml signoff/range.toml
 BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim characterize clean
+.PHONY: all build test signoff ci sim crossings characterize clean
 
 all: build
 
@@ -17,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -27,7 +28,13 @@ ci: build test
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
+# the range's crossings, outside CI
+crossings:
+	signoff run characterization/crossings.toml
+
+# the plots need matplotlib, which a fresh machine lacks
 characterize:
+	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) characterization/characterize.py
 
 clean:

@@ -17,13 +17,13 @@ cload voutp voutn 1p
 set num_threads=1
 
 * check the operating point before any figure
-* The supply window starts 50% below the least corner value (about 1.1 mA at ss_cold).
+* The supply window starts 50% below the least corner value (about 1.4 mA at ss_cold).
 op
 let idd_ma = -i(vsupply)*1e3
 let cm_error_mv = ((v(voutp) + v(voutn))/2 - v(vocm))*1e3
 echo "idd_op_ma = $&idd_ma"
 echo "cm_error_mv = $&cm_error_mv"
-if idd_ma < 0.55
+if idd_ma < 0.71
   echo "ERROR: supply current below its window, no figure printed"
   quit 1
 end

@@ -1,11 +1,13 @@
 Design notes
 ============
 
-These notes record how the first cut of the filter was sized and what went wrong on the way.
-Unless a note says otherwise, a figure comes from the schematic (SPICE netlists with the kit's
-junction areas and estimated wire loads) and names the run that made it: the characterization is
-``make characterize`` (tt, 27 C only), and the circuit figures are ``signoff run
-signoff/bblpf.toml`` at tt, ss_cold, ss_hot and ff_hot.
+These notes record how the filter was sized and what went wrong on the way. Unless a note says
+otherwise, a figure comes from the schematic (SPICE netlists with the kit's junction areas and
+estimated wire loads) and names the run that made it: the characterization is ``make
+characterize`` (tt, 27 C only), the circuit figures are ``signoff run signoff/bblpf.toml`` at tt,
+ss_cold, ss_hot and ff_hot, the range figures are ``signoff run signoff/range.toml``, and the
+crossings are ``make crossings``. Figures marked as scratch runs come from ``signoff run`` on
+modified copies of the cells with configurations that were not committed.
 
 Composite devices
 -----------------
@@ -61,53 +63,207 @@ for the same L_eq.
 Offset sigma over 30 fixed seeds is 1.0 mV for an NMOS composite pair at m = 4 or 8, against
 0.14 to 0.28 mV for the uniform pair. The small source-side unit sets it, as expected.
 
-**Choice.** Both composites use L_u = 0.3 um. Shorter units give no more gm/gds at a given m
-(the halo and DIBL take it back), raise flicker noise and make the 2 nm length draw a larger part
-of the offset. Longer units would lower the pair's threshold below what holds it saturated at the
-0.675 V output extreme when fast and hot. Only L_u = 0.3 um kept the swing row above 28 dB at
-ff_hot in the OTA sweeps. The PMOS load uses m = 4, which already gives a third of the NMOS gds,
-and keeps its drain unit small enough for the 0.215 V left at the top of the swing. The NMOS pair
-needs m = 12, because the pair dominates the output conductance.
+**Choice.** The loads use L_u = 0.3 um. Shorter load units raise flicker noise and gds for no
+gain in headroom, because the load's saturation voltage is set by its current density, not by its
+threshold. The first cut also used L_u = 0.3 um for the pair, which met every row at the four
+corners but left the drain unit in triode at the 0.675 V output at 1.14 V and 85 C (see Range
+below). The pair now uses L_u = 0.15 um, whose halo threshold is about 0.07 V higher at the same
+temperature, and the 2 nm length draw that this brings into the offset is paid for with a wider
+source unit. The loads use m = 6 and the pair m = 12. Beyond m = 12 the pair's drain units and
+dummies add output capacitance faster than they add gain.
 
 OTA
 ---
 
-The pair is W_u = 88 um (10 fingers) with a 1056 um drain unit (120 fingers), W_eq/L_eq = 271. It
-gives gm1 = 8.65 mS and r_out = 7.93 kOhm at tt (pair 85 uS, loads 41 uS). Sweeps of L_u from 0.3
-to 0.5 um, m from 6 to 16 and W_eq from 220 to 1130 um moved the loaded gain by less than 0.5 dB at
-a fixed W_eq. The loaded gain is bounded by the pair's gds, the loads' gds and 1/Rf together.
+The pair's source unit is 132 um (15 fingers of 8.8 um) and its drain unit 1584 um (180 fingers),
+both at L_u = 0.15 um. The tail is 60 units of the vbn contract, 1.5 mA at tt. Each load half is 45
+slices of 5 um with an m = 6 drain unit, at 8.3 uA a slice, two thirds of the first cut's density.
+At tt the pair's source unit has a gm of 11.4 mS and the composite output conductances are about
+135 uS for the pair and 35 uS for both load halves together, against 26 uS for 1/Rf. The pair
+dominates the output conductance, which is why the stretch row (38 dB) is out of reach with this
+pair.
 
-Each drain unit has about 0.49 pF of Cgd, which sits directly across Cf. Two NMOS dummies of
-528 um, each with its gate on one input and drain and source both on the opposite output, cancel
-it in differential mode. They never turn on, because their gates sit within 0.1 V of their
-channels. The tail is 52 units of the vbn contract and the loads are the planned split halves of
-26 PMOS slices.
+Each drain unit has several hundred fF of Cgd, which sits directly across Cf. Two NMOS dummies of
+half the drain unit's width cancel it in differential mode. Each has its gate on one output and
+its drain and source on the opposite input, so its junction capacitance loads the virtual ground
+and not the output. With the dummies the other way round, the loaded UGF was 4% lower (scratch
+run). Their gates stay well below threshold over the swing.
 
 ``ota_loop`` prints its DC loop gain beside the loaded gain times the feedback factor, as a check
-of both readings. At tt they are 19.4 and 18.3. They differ because the loop broken at the OTA
-outputs loads the OTA with Rf + Rin (r_out || 56 kOhm, 6.95 kOhm), while the loaded gain
-(gm1 - 1/Rf)(r_out || Rf) sees Rf alone. The hand values from gm1 and r_out are 19.4 and 18.3.
+of both readings. They differ because the loop broken at the OTA outputs loads the OTA with
+Rf + Rin, while the loaded gain (gm1 - 1/Rf)(r_out || Rf) sees Rf alone.
 
 CMFB and bias
 -------------
 
 The CMFB compares each output with vocm in its own 40 um/1 um pair, on a 100 uA tail. The vocm-side
-drains feed the 8-slice diode on vcmfb, and the output-side drains feed a matching diode, so that
-both sides of each pair see the same drain voltage.
+drains feed a 12-slice diode on vcmfb, a copy of the load slices, and the output-side drains feed
+a matching diode, so that both sides of each pair see the same drain voltage.
 
-The bias is a beta-multiplier whose one side is the vbn diode itself (4 units at 100 uA) and whose
-other side is 8 units at 25 uA on a 4.4 kOhm rppd. A cascoded sink feeds the vbp diode. The
-start-up device is a weak PMOS whose gate a 0.3 pF MIM holds at vss while the supply ramps, until a
-one-slice mirror pulls it to vdd. gm times R of the vbn diode stays within 5% over the corners, so
-the current itself moves from 64 uA (ss_cold) to 149 uA (ff_hot) for 100 uA at tt.
+The bias is a beta-multiplier whose core is a replica of the input pair: a one-finger composite
+(8.8 um source unit, m = 12, L_u = 0.15 um) as the diode, and four such fingers on a 1.08 kOhm rppd
+as the degenerated side, at 62.5 uA each. The loop holds gm times R for that replica, so the pair,
+at nearly the same current density, follows it. A PMOS mirror feeds the 100 uA vbn diode, whose 1 um
+units remain the contract for the tail and the CMFB tails. A cascoded sink feeds the vbp diode. The
+start-up device is a weak PMOS into the core diode, whose gate a 0.3 pF MIM holds at vss while the
+supply ramps, until a one-slice mirror pulls it to vdd.
+
+The tail current moves from 1.03 mA (ss_cold) to 2.09 mA (ff_hot) for 1.51 mA at tt, and the
+pair's gm from 9.8 to 13.0 mS for 11.4 mS at tt.
 
 Network
 -------
 
 Rin is 18 kOhm (four 4.5 kOhm rppd segments, 1 um wide) and Rf is 38 kOhm (eight 4.75 kOhm
-segments). Rf/Rin = 2.11 makes up for the finite loop gain (19 at DC, tt) and gives 6.02 dB at
-tt. The MIM Cf of 10.6 um x 10.6 um (about 0.17 pF) was trimmed on ``filter_ac`` for a 20.3 MHz
-corner at tt. It must be trimmed again whenever Rf, Rin or the OTA changes.
+segments). Rf/Rin = 2.11 makes up for the finite loop gain and gives 6.06 dB at tt. The MIM Cf of
+10.3 um x 10.3 um (about 0.16 pF) was trimmed on ``filter_ac`` for a 20.31 MHz corner at tt. It
+must be trimmed again whenever Rf, Rin or the OTA changes.
+
+A network 1.5 times heavier (27 and 57 kOhm) adds 0.3 to 0.4 dB of loaded gain, but its smaller Cf
+leaves a larger share of the feedback capacitance to the rppd bodies, the wires and the dummies'
+residue, which do not follow the MIM corner. In a scratch run it spread the corner wider, and its
+loop phase margin fell to 61 degrees at ss, -40 C with low passives, so the network stayed at 18 and
+38 kOhm.
+
+Range
+-----
+
+The specified range is wider than the four locked corners. At 1.14 V and 85 C the first cut lost
+both gain rows at every process corner but ss with high passives (31.7 to 32.7 dB of loaded gain
+and 25.5 to 28.2 dB across the swing), because both drain units left saturation at the swing's
+ends. The tail current there rose to 1.94 mA, and the loads had about 0.23 V of V_SD at the
+0.925 V output against the 0.27 V that their composite needs at that density. The mend took three
+attempts, each a set of scratch runs at 25 points of the range:
+
+1. The levers of an earlier scratch study, without its silicided bias resistor, which the
+   specification's device list does not include: pair L_u 0.15 um and m 16, load density two
+   thirds, load m 6, and a network 1.5 times heavier. Both gain rows held at every process corner
+   at 1.14 V and 85 C (least 33.8 and 29.4 dB), but the loaded UGF fell to 222 MHz at ss_cold. The
+   bias held gm times R for its own 1 um devices, and the pair's gm at ss_cold was 21% below tt.
+2. The bias core as a replica of the pair, and the dummies flipped onto the inputs. ss_cold came
+   to 250 MHz and ss_hot to 260 MHz. A core of wide long devices in weak inversion, tried first,
+   hardly changed the spread of the tail current (ss_cold 0.62 of tt against 0.60). With the tail
+   raised to 1.74 mA every row held, but the supply current at tt was 2.39 mA against 2.5 mA.
+3. The pair back to m = 12 with a 132 um source unit, a 1.5 mA tail, and the network back to 18
+   and 38 kOhm (see Network). Every row holds at every point, which is the present design.
+
+``signoff/range.toml`` keeps the five process corners at 1.14 V and 85 C with low passives, the
+worst passive side for both gain rows, as rows of their own at the specification's limits. The
+least figures there are 33.35 dB of loaded gain (ff) and 30.22 dB across the swing (fs).
+
+Crossings
+---------
+
+``make crossings`` runs ``characterization/crossings.toml``, each block's shortest bench at the
+points where the range's extremes cross, against the specification's limits. It ran once on the
+present design and every figure held. Start-up figures are the worse of the two ramps (the 20 us
+ramp gave 0 everywhere).
+
+.. list-table:: Crossings (``make crossings``, schematic)
+   :header-rows: 1
+
+   * - Point
+     - Gain (dB)
+     - UGF (MHz)
+     - Loop PM (deg)
+     - Swing gain (dB)
+     - CM PM (deg)
+     - Bias start-up (us)
+     - Corner (MHz)
+   * - ss, -40 C, 1.14 V, low passives
+     - 38.57
+     - 343.9
+     - 71.2
+     - 35.91
+     - 74.6
+     - 0.007
+     - 26.58
+   * - ss, -40 C, 1.32 V, high passives
+     - 39.95
+     - 299.6
+     - 76.7
+     - 39.92
+     - 73.8
+     - 0.010
+     - 19.65
+   * - ff, 85 C, 1.14 V, low passives
+     - 33.35
+     - 379.2
+     - 86.3
+     - 30.51
+     - 79.1
+     - 0.003
+     - 20.81
+   * - ff, 85 C, 1.14 V, high passives
+     - 33.59
+     - 323.9
+     - 91.8
+     - 31.27
+     - 79.3
+     - 0.006
+     - 15.02
+   * - ff, 85 C, 1.32 V, high passives
+     - 34.20
+     - 334.7
+     - 91.7
+     - 33.20
+     - 77.7
+     - 0.007
+     - 15.17
+   * - ss, 85 C, 1.14 V, low passives
+     - 35.29
+     - 352.9
+     - 78.8
+     - 30.84
+     - 79.0
+     - 0.005
+     - 23.75
+   * - ff, -40 C, 1.32 V, low passives
+     - 37.65
+     - 385.5
+     - 77.2
+     - 37.45
+     - 73.9
+     - 0.006
+     - 24.63
+   * - sf, -40 C, 1.14 V
+     - 38.39
+     - 323.5
+     - 75.7
+     - 36.41
+     - 75.0
+     - 0.008
+     - 22.19
+   * - sf, 85 C, 1.32 V
+     - 35.70
+     - 345.3
+     - 83.6
+     - 35.35
+     - 77.2
+     - 0.006
+     - 19.70
+   * - fs, -40 C, 1.14 V
+     - 37.36
+     - 332.6
+     - 78.7
+     - 36.28
+     - 75.4
+     - 0.007
+     - 21.08
+   * - fs, 85 C, 1.32 V
+     - 34.54
+     - 352.2
+     - 87.2
+     - 33.95
+     - 77.2
+     - 0.006
+     - 18.37
+
+The corner frequency is the tightest figure at the passives-against-transistors points: 15.02 MHz
+with fast devices and high passives, and 26.58 MHz with slow devices and low passives, against 15
+and 27 MHz. Rf and Cf move it by 21% each way there, and the first cut was as close (15.25 MHz at
+ff, 85 C, 1.32 V with high passives, scratch run). No other crossing comes within 0.3 dB or 10% of
+a limit.
 
 Design failures
 ---------------
@@ -131,23 +287,29 @@ short at tt. Rf was raised from 37 to 38 kOhm.
 **Tail current outside its start-up window at ff_hot.** The tail runs at 2.03 mA at ff_hot,
 outside a window of 50% around 1.3 mA, so the clean design failed ``startup`` there. The bias
 follows 1/R and temperature as intended, so the window, not the circuit, was wrong. The benches
-now take one window from 50% below the least to 50% above the greatest corner value (0.41 to
-3.0 mA) at every corner.
+now take one window from 50% below the least to 50% above the greatest corner value at every
+corner, 0.51 to 3.1 mA for the present design's 1.03 to 2.09 mA.
 
-**Start-up fault caught at one corner only.** With the start-up device's gate tied to vdd, the
-bias still starts by itself at tt, ss_hot and ff_hot on both ramps and at ss_cold on the 20 us
-ramp, and every start-up row passes there. Only ss_cold with the 1 us ramp fails (2.97 us
-against 2 us, where the working branch gives 0.004 us). At zero input the core's mirror still
-passes 0.9 nA (ss_cold) to 5.8 uA (ff_hot), with loop gain far above one, so the design review's
-estimate of milliseconds of leakage regeneration at ss_cold does not hold for this core. The slip
-is not planted as a fault, because it does not fail at every corner, and the pending list says so.
+**Start-up slip that no longer fails.** With the first cut's core, the start-up device's gate tied
+to vdd failed bias_startup at ss_cold on the 1 us ramp (2.97 us against 2 us), which is enough for
+a planted fault, since a fault is caught when its row fails at any one corner. The replica core
+starts from its own leakage much sooner: with the same slip it settles 0.23 us after the 1 us ramp
+at ss_cold and within 0.01 us elsewhere (scratch run), so that slip fails no row. The planted fault
+is now the start-up device's drain on the PMOS gate line pgate instead of the core diode
+(``tests/faults/startup_wrong_node.patch``). It holds the mirrors off while the supply ramps, and
+bias_startup fails at tt, ss_cold and ss_hot on both ramps (the run's full length, 6 and 25 us).
+At ff_hot the core still starts by itself.
 
 **Offset read 5% low.** The virtual-ground difference v(vxp) - v(vxn) alone returns Vos T/(1 + T),
 so a 3 mV source in series with the OTA input came back as 2.83 mV at tt. The offset bench now adds
 Vod/A, with A the loaded gain from a 1 kHz AC run at the same mismatch sample, and the same source
 comes back as 3.01 mV. The sigma over 30 seeds rose from 1.07 to 1.13 mV.
 
-**Gain lost at the fast, hot, low-supply crossing.** At ff, 85 C and 1.14 V (resistors low) the
-loaded gain is 31.7 dB and the least gain across the swing 25.5 dB, against 33 and 28 dB. The
-loads keep only about 0.34 V of V_SD at the idle point with 19.5 uA per slice. This was run once
-with ``signoff sim ... --corner ff_hot --at vdd=1.14`` and is open on the pending list.
+**Gain lost at 1.14 V and 85 C.** At ff, 85 C and 1.14 V (resistors low) the first cut gave 31.7 dB
+of loaded gain and 25.5 dB across the swing, against 33 and 28 dB, and every process corner but ss
+with high passives failed there too. The mend is described under Range.
+
+**Over-neutralized pair.** Dummies 0.6 times the drain unit's width, tried to move the corner,
+took the loop's phase margin from about 80 to 40 to 55 degrees at every corner (scratch run). The
+excess cancellation puts a positive-feedback capacitance across each half. The dummies stay at
+exactly half the drain unit's width, and the corner is trimmed with Cf alone.
