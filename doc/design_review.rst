@@ -6,8 +6,11 @@ plan. Each row below is a fault that was shown with a worked case, and the plan 
 before any circuit was drawn. A second reading of the plan added the rows S1 and S2. The first
 cut of the circuits then changed the plan (a larger input pair with neutralizing dummies, a second
 diode in the CMFB, the bias and network as built, one operating-point window for every corner),
-and an independent reading of those changes added the rows V1 to V4. The last column names the
-bench, test or run that covers each row, or the part that will cover it once it is built.
+and an independent reading of those changes added the rows V1 to V4. A review of the first cut
+over the whole specified range added W1 to W5, and an independent reading of the changes that mend
+W1 (shorter pair units, the load density, the dummies moved onto the inputs and a bias core that
+replicates the pair) added the rows X1 onwards. The last column names the bench, test or run that
+covers each row, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +29,15 @@ bench, test or run that covers each row, or the part that will cover it once it 
      - Budget the loaded gain as (gm1 - 1/Rf)(r_out || Rf), keep Rf near 3 r_out, and take L_u and
        m from the characterization of the composites.
      - ``make characterize`` (gds at the operating point, tt only so far); ``ota_loop`` dc_gain_db at
-       every corner
+       every corner of ``signoff/bblpf.toml`` and ``signoff/range.toml``
    * - R2
      - Cf sized as 1/(2 pi Rf 20 MHz) ignores the input pair's Cgd across Cf and the loop's droop,
        which put the corner at 17.3 to 18.1 MHz at tt and 14.4 to 15.1 MHz at ss_hot.
      - high
      - Size the MIM Cf from the simulated closed-loop corner (20 to 20.5 MHz at tt) and trim it
        again after every change of Rf, Rin or the OTA.
-     - ``filter_ac`` at every corner; the passives-against-transistors crossing (run outside CI)
+     - ``filter_ac`` at every corner; the passives-against-transistors points of ``make crossings``
+       (run once, outside CI)
    * - R3
      - A load of 2.3 pF per side left out Cf and the PMOS loads' overlap and drain capacitance. The
        real 3.1 to 3.5 pF gives 240 to 275 MHz at ss_hot.
@@ -66,10 +70,11 @@ bench, test or run that covers each row, or the part that will cover it once it 
      - A bias that never starts is flat after the ramp and reads as settled. At ss_cold the leakage
        regeneration takes about 3 ms, so a dead start-up branch would pass a 25 us run.
      - high
-     - Hold final values to absolute windows (tail current within 50% of 1.3 mA, output common mode
-       within 30 mV of vocm); a run that misses one reports its whole length.
-     - ``startup`` at every corner and both ramps; the start-up fault (``tests/faults``);
-       ``tests/test_measurements.py``
+     - Hold final values to absolute windows (tail current from 50% below the least to 50% above
+       the greatest corner value, now 0.51 to 3.1 mA; output common mode within 30 mV of vocm); a
+       run that misses one reports its whole length.
+     - ``startup`` at every corner and both ramps; the faults check of ``signoff/bblpf.toml`` with
+       ``tests/faults/startup_wrong_node.patch``; ``tests/test_measurements.py``
    * - R8
      - On the 20 us ramp the bias settles before the supply does, so a settling time taken from the
        ramp's end is negative, or its measure finds no crossing.
@@ -95,7 +100,7 @@ bench, test or run that covers each row, or the part that will cover it once it 
        0.215 V left at the 0.925 V output, and the gain at the swing's end falls to about 30 dB.
      - medium
      - Check headroom at 85 C and 1.14 V, with V_dsat of the load and tail at 0.19 V or less there.
-     - ``ota_swing`` at ss_hot; the fast, hot, low-supply crossing (run outside CI)
+     - ``ota_swing`` at ss_hot; ``signoff/range.toml`` at every process corner at 1.14 V and 85 C
    * - R12
      - With the whole load on vcmfb the common-mode loop crosses near 85 MHz with its second pole
        near 120 MHz (about 55 degrees), and a split load had no bias port.
@@ -122,9 +127,9 @@ bench, test or run that covers each row, or the part that will cover it once it 
      - When the operating point leaves the beta-multiplier in its zero-current state, the OTA makes
        almost no noise, and the noise row (a maximum alone) passes.
      - high
-     - Every AC and noise bench checks the tail current (0.65 to 1.95 mA) and the output common
-       mode (within 30 mV of vocm) at its operating point, and stops with an error, printing no
-       figure, when either is outside.
+     - Every AC and noise bench checks the tail current (0.51 to 3.1 mA, from 50% below the least
+       to 50% above the greatest corner value) and the output common mode (within 30 mV of vocm) at
+       its operating point, and stops with an error, printing no figure, when either is outside.
      - ``benches/lib/bias_check.ctl`` in ``ota_loop``, ``ota_swing``, ``ota_noise`` and
        ``cm_loop``; ``tests/test_known_sources.py`` (an unbiased OTA prints no noise figure)
    * - V1
@@ -146,21 +151,64 @@ bench, test or run that covers each row, or the part that will cover it once it 
      - medium
      - Win at least 1 dB of gain margin at ff_hot before layout (the pair gives 85 of the 126 uS of
        output conductance), or narrow the bias spread that sets the 2.03 mA tail at ff_hot.
-     - ``ota_loop`` and ``ota_swing`` with ``--corner ff_hot --at vdd=1.14`` (run once, outside CI);
-       open on the pending list under ``crossings``
+     - ``signoff/range.toml`` in CI (loaded gain and swing gain at every process corner at 1.14 V and
+       85 C with low passives); ``make crossings``. Superseded by W1.
    * - V3
      - The beta-multiplier starts from its own leakage, so a start-up branch that cannot fire fails
        at few corners. The reading expected ss_cold to need milliseconds. The simulation of the
        fault copy fails only at ss_cold with the 1 us ramp (2.97 us against 2 us, 0.004 us with the
        branch working) and settles in time at the other corners and on the 20 us ramp.
      - low
-     - Plant a circuit fault that fails at every corner, and keep the start-up branch for the margin
-       it gives at ss_cold.
-     - ``startup`` on the fault copy at every corner (run once); open on the pending list under
-       ``fault-startup``
+     - A fault is caught when its row fails at any one corner (W3). The replica core of the present
+       bias starts from leakage even sooner, so a start-up device wired to the PMOS gate line is
+       planted instead, which fails at three corners.
+     - the faults check of ``signoff/bblpf.toml`` with ``tests/faults/startup_wrong_node.patch``
    * - V4
      - In the closed loop v(vxp) - v(vxn) returns Vos T/(1 + T), so a source in series with the OTA
        input comes back about 5% low at tt.
      - low
      - Add Vod/A, with A the loaded gain from an AC run at the same mismatch sample.
      - ``offset``; ``tests/test_known_sources.py`` (3 mV comes back within 2%)
+   * - W1
+     - At 1.14 V and 85 C the first cut's loaded gain and swing gain failed at tt, sf, fs, ff (both
+       passive extremes) and ss with low passives: 31.7 to 32.7 dB against 33 and 25.5 to 28.2 dB
+       against 28. The locked ss_hot passed only because its high resistors lower the constant-gm
+       current. Both drain units left saturation at the swing's ends.
+     - high
+     - Pair units of 0.15 um for a higher halo threshold, loads at two thirds of the current
+       density with m = 6, a bias core that replicates the pair and a 1.5 mA tail. The least
+       figures at 1.14 V and 85 C are now 33.35 and 30.22 dB.
+     - ``signoff/range.toml`` in CI; ``make crossings`` (run once, outside CI)
+   * - W2
+     - Before layout the margins at the locked corners were 0.24 dB of loaded gain at ff_hot, 0.6 dB
+       of swing gain at ss_hot and 7% of UGF at ss_cold, while extraction adds capacitance to
+       arrays of several thousand um of gate width.
+     - medium
+     - Hold 0.5 dB over both gain limits and 275 MHz of UGF before drawing. The present margins are
+       1.08 dB (ff_hot), 4.42 dB (ss_hot) and 290 MHz (ss_cold).
+     - ``signoff run signoff/bblpf.toml`` at the four corners; the extracted OTA once it is drawn
+       (pending item ``layout``)
+   * - W3
+     - The start-up slip was set aside as uncatchable because it failed only at ss_cold on the 1 us
+       ramp, although a fault is caught when its row fails at any one corner.
+     - low
+     - Plant a start-up slip. With the replica core the gate-to-vdd slip no longer fails any row
+       (0.23 us at ss_cold), so the start-up device wired to the PMOS gate line is planted, which
+       fails at tt, ss_cold and ss_hot.
+     - the faults check of ``signoff/bblpf.toml`` with ``tests/faults/startup_wrong_node.patch``
+   * - W4
+     - Cutting the bias current at 85 C alone to mend W1 needs 27% at ff and 1.14 V, which takes
+       ss_hot's UGF from 278 to about 230 MHz.
+     - medium
+     - Not used. The replica core narrows the spread of the tail current (1.03 to 2.09 mA for 1.51 mA
+       at tt, against 0.82 to 2.03 mA for 1.30 mA) and the pair's gm follows it, while the load
+       density and the shorter pair units give the headroom.
+     - ``ota_loop`` at ss_hot and ss_cold (300 and 290 MHz)
+   * - W5
+     - ``at`` reaches only supply, temperature and deck parameters, so the process and passive
+       points of W1 cannot become rows by ``at``, and a fix checked at ff with low passives could
+       regress at ss with low passives unseen.
+     - medium
+     - Named corners in ``signoff/range.toml``, a configuration of the project's own at every process
+       corner at 1.14 V and 85 C with low passives, whose limits are the specification's.
+     - ``signoff run signoff/range.toml`` in CI

@@ -5,8 +5,9 @@ This IP is a fully differential, first-order active-RC low-pass filter with a ga
 1.32 V over -40 to 85 C. A single-stage OTA without a cascode does the work. Its input pair and
 its PMOS loads are trapezoidal T_m composite transistors (a narrow source-side unit in series
 with a wide drain-side unit), which give long-channel output conductance without a cascode's loss
-of swing. A beta-multiplier on an rppd resistor biases the OTA, so its gm tracks the network's
-resistors, and a differential-difference pair holds the output common mode at vocm.
+of swing. A beta-multiplier on an rppd resistor, whose core is a replica of the input pair, biases
+the OTA, so the pair's gm tracks the network's resistors. A differential-difference pair holds
+the output common mode at vocm.
 
 ```
             Rin                          Rf || Cf
@@ -26,32 +27,45 @@ resistors, and a differential-difference pair holds the output common mode at vo
 ## Results
 
 Every figure below is from the schematic (SPICE netlists with the kit's junction areas and
-estimated wire loads, no layout yet), made by `signoff run signoff/bblpf.toml` at the corners
-tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.32 V, 85 C).
-The worst corner is named where the row holds at every corner.
+estimated wire loads, no layout yet). The rows of the specification come from `signoff run
+signoff/bblpf.toml` at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives),
+ss_hot (1.14 V, 85 C, high passives) and ff_hot (1.32 V, 85 C, low passives). The range rows come
+from `signoff run signoff/range.toml` at every process corner at 1.14 V and 85 C with low
+passives, which the locked corners do not reach. The worst corner is named where a row holds at
+every corner.
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| Loaded open-loop DC gain | at least 33 dB | 33.24 dB | ff_hot |
-| Loaded OTA unity-gain frequency | at least 250 MHz | 268 MHz | ss_cold |
-| Loop phase margin | at least 60 deg | 79.8 deg | ss_cold |
-| Least gain across a 0.5 Vppd output | at least 28 dB | 28.61 dB | ss_hot |
-| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 5.73 nV/rtHz | ss_hot |
-| Input offset sigma, 30 fixed seeds | at most 4 mV | 1.13 mV | tt |
-| Common-mode loop phase margin | at least 60 deg | 69.0 deg | ff_hot |
-| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.004 us | ss_cold, 1 us ramp |
-| Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner |
-| Supply current | at most 2.5 mA at tt | 1.80 mA | tt |
-| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 5.99 dB | tt |
-| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.82 dB | ss_hot |
-| -3 dB corner, tt | 18 to 22 MHz | 20.30 MHz | tt |
-| -3 dB corner, every corner | 15 to 27 MHz | 16.38 MHz | ss_hot |
-| Loaded DC gain, stretch | at least 38 dB | 33.24 dB, missed | ff_hot |
-| Model against transistors at 60 MHz | at most 0.5 dB | not built yet | |
-| Closed-loop HD3 at 2 MHz, stretch (model) | at most -55 dBc | not built yet | |
+| Row | Limit | Worst figure | Corner | Margin |
+|---|---|---|---|---|
+| Loaded open-loop DC gain | at least 33 dB | 34.08 dB | ff_hot | 1.08 dB |
+| Loaded OTA unity-gain frequency | at least 250 MHz | 290 MHz | ss_cold | 16% |
+| Loop phase margin | at least 60 deg | 76.7 deg | ss_cold | 16.7 deg |
+| Least gain across a 0.5 Vppd output | at least 28 dB | 32.42 dB | ss_hot | 4.42 dB |
+| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 4.95 nV/rtHz | ss_hot | |
+| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.83 mV | tt | |
+| Common-mode loop phase margin | at least 60 deg | 75.0 deg | ss_cold | |
+| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.010 us | ss_cold, 1 us ramp | |
+| Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner | |
+| Supply current | at most 2.5 mA at tt | 2.06 mA | tt | |
+| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.06 dB | tt | |
+| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.94 to 6.18 dB | ff_hot, ss_cold | |
+| -3 dB corner, tt | 18 to 22 MHz | 20.31 MHz | tt | |
+| -3 dB corner, every corner | 15 to 27 MHz | 17.15 to 21.11 MHz | ss_hot, ff_hot | |
+| Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.35 dB | ff, low passives | 0.35 dB |
+| Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.22 dB | fs, low passives | 2.22 dB |
+| Loaded DC gain, stretch | at least 38 dB | 34.08 dB, missed | ff_hot | |
+| Model against transistors at 60 MHz | at most 0.5 dB | not built yet | | |
+| Closed-loop HD3 at 2 MHz, stretch (model) | at most -55 dBc | not built yet | | |
+
+The margins are those held for the layout: at least 0.5 dB over both gain limits and 275 MHz of
+loaded UGF at every locked corner. `make crossings` runs the blocks' shortest benches at the
+points where the range's extremes cross (slow and cold, fast and hot at the low supply, each
+process extreme with the opposite passives, sf and fs), outside CI, and every figure held there.
+`doc/design_notes.rst` gives its table. The tightest is the corner frequency, 15.02 MHz with fast
+devices, high passives, 1.14 V and 85 C.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints on every run.
+which CI prints on every run. A deliberate start-up slip (`tests/faults/startup_wrong_node.patch`)
+is planted by the faults check of `signoff/bblpf.toml` and must fail the bias start-up row.
 
 ## Ports
 
@@ -71,7 +85,8 @@ The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.sp
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3
 with pytest and numpy, and `signoff`, the project's sign-off command. The last line that `signoff
 run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+everything that failed is on the pending list. `make characterize` also needs matplotlib, which
+the target installs with pip.
 
 To run the filter at tt and print its passband gain, -3 dB corner and gain at 60 MHz:
 
@@ -80,13 +95,14 @@ make sim BENCH=filter_ac CORNER=tt
 ```
 
 Any other bench of `signoff/bblpf.toml` runs the same way (for example `BENCH=ota_loop`). To run
-the tests and print the open items, then the whole sign-off, as CI does:
+the tests and print the open items, then the whole sign-off of both configurations, as CI does:
 
 ```
 make ci
-signoff run signoff/bblpf.toml
+make signoff
 ```
 
-`make characterize` runs the composite-transistor characterization (outside CI), and
+`make crossings` runs the range's crossing points and `make characterize` the composite-transistor
+characterization, both outside CI, and
 `doc/design_notes.rst` and `doc/design_review.rst` record the design decisions and the review of
 the plan.
