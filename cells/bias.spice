@@ -2,14 +2,36 @@
 .subckt bias vdd vss vbn vbp
 
 * Beta-multiplier core on a replica of the input pair
-* The core's NMOS are one-finger copies of the OTA's composite pair at about the pair's current
-* density, so the loop that holds gm times R holds it for the pair itself. A core of long devices
-* held only its own gm and left the pair's gm a fifth low at ss_cold.
-xcore_src ncore_mid ncore vss vss sg13_lv_nmos w=8.8u l=0.15u ng=1 ; one finger of the pair's source unit at 62.5 uA
-xcore_drn ncore ncore ncore_mid vss sg13_lv_nmos w=105.6u l=0.15u ng=12 ; m=12 drain unit, as in the pair
-xref_wide_src nref_mid ncore nref vss sg13_lv_nmos w=35.2u l=0.15u ng=4 ; four fingers, density ratio 4 to the core diode
-xref_wide_drn pgate ncore nref_mid vss sg13_lv_nmos w=422.4u l=0.15u ng=48 ; drain unit of the four fingers
-xref_res nref vss vss rppd w=1u l=4.143u b=0 ; 1.08 kOhm sets 62.5 uA at tt, same width as the network resistors so gm times R holds
+* The core's NMOS are composites of the pair's own units (L_u=0.15u, m=12) at about the pair's
+* current density, so the loop that holds gm times R holds it for the pair itself. A core of long
+* devices held only its own gm and left the pair's gm a fifth low at ss_cold. Each side is split
+* into separate instances because the kit draws a 2 nm length error per instance, which at 0.15 um
+* would move the current by 4% for each undivided source unit.
+xcore_src1 ncore_mid1 ncore vss vss sg13_lv_nmos w=2.2u l=0.15u ng=1 ; quarter of one pair finger, the four carry 62.5 uA
+xcore_drn1 ncore ncore ncore_mid1 vss sg13_lv_nmos w=26.4u l=0.15u ng=3 ; m=12 drain unit, as in the pair
+xcore_src2 ncore_mid2 ncore vss vss sg13_lv_nmos w=2.2u l=0.15u ng=1 ; matches xcore_src1
+xcore_drn2 ncore ncore ncore_mid2 vss sg13_lv_nmos w=26.4u l=0.15u ng=3 ; matches xcore_drn1
+xcore_src3 ncore_mid3 ncore vss vss sg13_lv_nmos w=2.2u l=0.15u ng=1 ; matches xcore_src1
+xcore_drn3 ncore ncore ncore_mid3 vss sg13_lv_nmos w=26.4u l=0.15u ng=3 ; matches xcore_drn1
+xcore_src4 ncore_mid4 ncore vss vss sg13_lv_nmos w=2.2u l=0.15u ng=1 ; matches xcore_src1
+xcore_drn4 ncore ncore ncore_mid4 vss sg13_lv_nmos w=26.4u l=0.15u ng=3 ; matches xcore_drn1
+xref_wide_src1 nref_mid1 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; two pair fingers, the eight give density ratio 16 and 0.15 V across the resistor
+xref_wide_drn1 pgate ncore nref_mid1 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; m=12 drain unit
+xref_wide_src2 nref_mid2 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn2 pgate ncore nref_mid2 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src3 nref_mid3 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn3 pgate ncore nref_mid3 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src4 nref_mid4 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn4 pgate ncore nref_mid4 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src5 nref_mid5 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn5 pgate ncore nref_mid5 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src6 nref_mid6 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn6 pgate ncore nref_mid6 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src7 nref_mid7 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn7 pgate ncore nref_mid7 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_wide_src8 nref_mid8 ncore nref vss sg13_lv_nmos w=17.6u l=0.15u ng=2 ; matches xref_wide_src1
+xref_wide_drn8 pgate ncore nref_mid8 vss sg13_lv_nmos w=211.2u l=0.15u ng=24 ; matches xref_wide_drn1
+xref_res nref vss vss rppd w=1u l=8.997u b=0 ; 2.35 kOhm sets 62.5 uA at tt, same width as the network resistors so gm times R holds
 xref_load_src pgate_mid pgate vdd vdd sg13_lv_pmos w=25u l=0.3u ng=5 ; 5 slices, diode of the 62.5 uA branch
 xref_load_drn pgate pgate pgate_mid vdd sg13_lv_pmos w=100u l=0.3u ng=20 ; 5 slices, drain unit
 xcore_feed_src core_feed_mid pgate vdd vdd sg13_lv_pmos w=25u l=0.3u ng=5 ; 5 slices, feed the core diode
@@ -47,9 +69,7 @@ xwire_vbn vbn vss cparasitic c=20f ; route to the tail devices
 xwire_vbp vbp vss cparasitic c=20f ; route to the load devices
 xwire_pgate pgate vss cparasitic c=10f ; five mirror gates
 xwire_ncore ncore vss cparasitic c=8f ; core and start-up route
-xwire_core_mid ncore_mid vss cparasitic c=2f ; composite midpoint
-xwire_ref_mid nref_mid vss cparasitic c=3f ; composite midpoint
-xwire_nref nref vss cparasitic c=3f ; short
+xwire_nref nref vss cparasitic c=8f ; strap under the eight wide sources
 xwire_vcas vcas vss cparasitic c=5f ; short
 xwire_sink vbp_sink vss cparasitic c=3f ; short
 xwire_start start_gate vss cparasitic c=3f ; short
