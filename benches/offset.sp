@@ -21,7 +21,7 @@ meas tran vod_volts avg vod from=5u to=6u
 meas tran tail_amps avg i(vtail) from=5u to=6u
 let tail_ma = tail_amps*1e3
 echo "tail_ma = $&tail_ma"
-if tail_ma < 0.51
+if tail_ma < 0.54
   echo "ERROR: tail current below its window, no figure printed"
   quit 1
 end

@@ -23,10 +23,10 @@ run
 let ramp_s = v(ramp_length)[0]
 set ramp_end = "$&ramp_s"
 
-* hold the tail current to its window, 50% around the corners' design values of 1.03 to 2.09 mA
+* hold the tail current to its window, 50% around the corners' design values of 1.08 to 1.97 mA
 let settle_signal = i(vtail)*1e3
-set final_low = 0.51
-set final_high = 3.1
+set final_low = 0.54
+set final_high = 2.96
 .include lib/settle.ctl
 let bias_settle_us = settle_us
 let tail_final_ma = settle_final

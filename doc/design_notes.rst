@@ -100,16 +100,19 @@ The CMFB compares each output with vocm in its own 40 um/1 um pair, on a 100 uA 
 drains feed a 12-slice diode on vcmfb, a copy of the load slices, and the output-side drains feed
 a matching diode, so that both sides of each pair see the same drain voltage.
 
-The bias is a beta-multiplier whose core is a replica of the input pair: a one-finger composite
-(8.8 um source unit, m = 12, L_u = 0.15 um) as the diode, and four such fingers on a 1.08 kOhm rppd
-as the degenerated side, at 62.5 uA each. The loop holds gm times R for that replica, so the pair,
-at nearly the same current density, follows it. A PMOS mirror feeds the 100 uA vbn diode, whose 1 um
+The bias is a beta-multiplier whose core is a replica of the input pair. The diode side is one
+pair finger's worth of composite (8.8 um of source unit, m = 12, L_u = 0.15 um) and the degenerated
+side sixteen such fingers on a 2.35 kOhm rppd, at 62.5 uA each, which puts 0.15 V across the
+resistor at tt. The loop holds gm times R for that replica, so the pair, at nearly the same current
+density, follows it. The diode side is four separate instances and the wide side eight, because
+the kit draws each instance's length with a 2 nm sigma, which at 0.15 um moves the current by
+about 4% for every undivided source unit. A PMOS mirror feeds the 100 uA vbn diode, whose 1 um
 units remain the contract for the tail and the CMFB tails. A cascoded sink feeds the vbp diode. The
 start-up device is a weak PMOS into the core diode, whose gate a 0.3 pF MIM holds at vss while the
 supply ramps, until a one-slice mirror pulls it to vdd.
 
-The tail current moves from 1.03 mA (ss_cold) to 2.09 mA (ff_hot) for 1.51 mA at tt, and the
-pair's gm from 9.8 to 13.0 mS for 11.4 mS at tt.
+The tail current moves from 1.08 mA (ss_cold) to 1.97 mA (ff_hot) for 1.50 mA at tt, and the
+gm of the pair's source unit from 10.1 to 12.5 mS for 11.4 mS at tt.
 
 Network
 -------
@@ -145,19 +148,28 @@ attempts, each a set of scratch runs at 25 points of the range:
    hardly changed the spread of the tail current (ss_cold 0.62 of tt against 0.60). With the tail
    raised to 1.74 mA every row held, but the supply current at tt was 2.39 mA against 2.5 mA.
 3. The pair back to m = 12 with a 132 um source unit, a 1.5 mA tail, and the network back to 18
-   and 38 kOhm (see Network). Every row holds at every point, which is the present design.
+   and 38 kOhm (see Network). Every row held at every point.
+
+An independent reading of these changes then ran the third design with mismatch. Its core, one
+diode finger against four wide fingers on 1.08 kOhm, had only 55 mV across the resistor at
+ss_cold, so a 3.4 mV threshold sigma on the diode moved the tail current by 6%, and the tail's
+sigma over mismatch was 9% there against 2.3% for the first cut. Two of 100 seeds took the loaded
+UGF at ss_cold below 250 MHz. The core was changed to the present density ratio of 16 with split
+instances (see CMFB and bias): over 30 seeds at ss_cold the tail's sigma fell to 3.4% and the
+least UGF rose from 253 to 281 MHz (scratch run). ``signoff/range.toml`` now also holds the loaded
+UGF in each of 30 mismatch samples at slow and cold.
 
 ``signoff/range.toml`` keeps the five process corners at 1.14 V and 85 C with low passives, the
 worst passive side for both gain rows, as rows of their own at the specification's limits. The
-least figures there are 33.35 dB of loaded gain (ff) and 30.22 dB across the swing (fs).
+least figures there are 33.37 dB of loaded gain (ff) and 30.44 dB across the swing (fs).
 
 Crossings
 ---------
 
 ``make crossings`` runs ``characterization/crossings.toml``, each block's shortest bench at the
 points where the range's extremes cross, against the specification's limits. It ran once on the
-present design and every figure held. Start-up figures are the worse of the two ramps (the 20 us
-ramp gave 0 everywhere).
+present design, and every figure but one corner frequency held. Start-up figures are the worse of
+the two ramps (the 20 us ramp gave 0 everywhere), and the common-mode start-up was 0 everywhere.
 
 .. list-table:: Crossings (``make crossings``, schematic)
    :header-rows: 1
@@ -171,99 +183,110 @@ ramp gave 0 everywhere).
      - Bias start-up (us)
      - Corner (MHz)
    * - ss, -40 C, 1.14 V, low passives
-     - 38.57
-     - 343.9
-     - 71.2
-     - 35.91
-     - 74.6
-     - 0.007
-     - 26.58
-   * - ss, -40 C, 1.32 V, high passives
-     - 39.95
-     - 299.6
-     - 76.7
-     - 39.92
-     - 73.8
-     - 0.010
-     - 19.65
-   * - ff, 85 C, 1.14 V, low passives
-     - 33.35
-     - 379.2
-     - 86.3
-     - 30.51
-     - 79.1
-     - 0.003
-     - 20.81
-   * - ff, 85 C, 1.14 V, high passives
-     - 33.59
-     - 323.9
-     - 91.8
-     - 31.27
-     - 79.3
-     - 0.006
-     - 15.02
-   * - ff, 85 C, 1.32 V, high passives
-     - 34.20
-     - 334.7
-     - 91.7
-     - 33.20
-     - 77.7
-     - 0.007
-     - 15.17
-   * - ss, 85 C, 1.14 V, low passives
-     - 35.29
+     - 38.54
      - 352.9
-     - 78.8
-     - 30.84
+     - 71.8
+     - 35.79
+     - 74.5
+     - 0.013
+     - 26.67
+   * - ss, -40 C, 1.32 V, low passives
+     - 39.52
+     - 362.4
+     - 71.4
+     - 39.45
+     - 73.2
+     - 0.013
+     - 27.04
+   * - ss, -40 C, 1.32 V, high passives
+     - 39.94
+     - 308.2
+     - 77.2
+     - 39.91
+     - 73.7
+     - 0.016
+     - 19.67
+   * - ff, 85 C, 1.14 V, low passives
+     - 33.37
+     - 367.1
+     - 85.5
+     - 30.69
+     - 79.1
+     - 0.013
+     - 20.84
+   * - ff, 85 C, 1.14 V, high passives
+     - 33.60
+     - 315.0
+     - 91.2
+     - 31.33
+     - 79.3
+     - 0.016
+     - 15.06
+   * - ff, 85 C, 1.32 V, high passives
+     - 34.18
+     - 323.7
+     - 91.0
+     - 33.13
+     - 77.9
+     - 0.016
+     - 15.21
+   * - ss, 85 C, 1.14 V, low passives
+     - 35.30
+     - 351.1
+     - 78.7
+     - 30.89
      - 79.0
-     - 0.005
+     - 0.013
      - 23.75
    * - ff, -40 C, 1.32 V, low passives
      - 37.65
-     - 385.5
-     - 77.2
+     - 380.3
+     - 76.9
      - 37.45
      - 73.9
-     - 0.006
-     - 24.63
+     - 0.013
+     - 24.62
    * - sf, -40 C, 1.14 V
-     - 38.39
-     - 323.5
-     - 75.7
-     - 36.41
+     - 38.36
+     - 329.9
+     - 76.2
+     - 36.34
      - 75.0
-     - 0.008
-     - 22.19
+     - 0.014
+     - 22.21
    * - sf, 85 C, 1.32 V
-     - 35.70
-     - 345.3
-     - 83.6
+     - 35.69
+     - 338.7
+     - 83.2
      - 35.35
      - 77.2
-     - 0.006
-     - 19.70
+     - 0.014
+     - 19.71
    * - fs, -40 C, 1.14 V
-     - 37.36
-     - 332.6
-     - 78.7
-     - 36.28
+     - 37.35
+     - 335.0
+     - 78.9
+     - 36.25
      - 75.4
-     - 0.007
-     - 21.08
+     - 0.015
+     - 21.09
    * - fs, 85 C, 1.32 V
-     - 34.54
-     - 352.2
-     - 87.2
-     - 33.95
-     - 77.2
-     - 0.006
-     - 18.37
+     - 34.53
+     - 342.4
+     - 86.5
+     - 33.92
+     - 77.3
+     - 0.015
+     - 18.39
 
-The corner frequency is the tightest figure at the passives-against-transistors points: 15.02 MHz
-with fast devices and high passives, and 26.58 MHz with slow devices and low passives, against 15
-and 27 MHz. Rf and Cf move it by 21% each way there, and the first cut was as close (15.25 MHz at
-ff, 85 C, 1.32 V with high passives, scratch run). No other crossing comes within 0.3 dB or 10% of
-a limit.
+The corner frequency is the one figure that misses. With slow devices, low passives, -40 C and
+1.32 V it is 27.04 MHz against 27 MHz, and with fast devices, high passives, 85 C and 1.14 V it is
+15.06 MHz against 15 MHz. Rf and Cf alone move it by -18% and +25% at these points, and the OTA
+with its parasitics adds -9% and +7%, because the loop crosses over near 25 MHz, close to the
+corner. The two ends are 1.80 apart, as wide as the row, so no single Cf centres both, and a shorter
+pair unit (0.13 um) narrowed the ratio only to 1.79 (scratch run). The first cut was as close
+(15.25 MHz at ff, 85 C, 1.32 V with high passives, scratch run). The point is listed under
+``crossings`` in ``signoff/pending``. Every other figure holds at every crossing.
 
 Design failures
 ---------------
@@ -288,7 +311,7 @@ short at tt. Rf was raised from 37 to 38 kOhm.
 outside a window of 50% around 1.3 mA, so the clean design failed ``startup`` there. The bias
 follows 1/R and temperature as intended, so the window, not the circuit, was wrong. The benches
 now take one window from 50% below the least to 50% above the greatest corner value at every
-corner, 0.51 to 3.1 mA for the present design's 1.03 to 2.09 mA.
+corner, 0.54 to 2.96 mA for the present design's 1.08 to 1.97 mA.
 
 **Start-up slip that no longer fails.** With the first cut's core, the start-up device's gate tied
 to vdd failed bias_startup at ss_cold on the 1 us ramp (2.97 us against 2 us), which is enough for
@@ -308,6 +331,12 @@ comes back as 3.01 mV. The sigma over 30 seeds rose from 1.07 to 1.13 mV.
 **Gain lost at 1.14 V and 85 C.** At ff, 85 C and 1.14 V (resistors low) the first cut gave 31.7 dB
 of loaded gain and 25.5 dB across the swing, against 33 and 28 dB, and every process corner but ss
 with high passives failed there too. The mend is described under Range.
+
+**Bias spread with mismatch.** The first replica core put 55 mV across its resistor at ss_cold,
+so its threshold and length draws moved the tail current by 9% (sigma) and two of 100 mismatch
+seeds took the loaded UGF at ss_cold to 233 and 241 MHz. A density ratio of 16 and separate
+instances on both sides of the core cut the spread to 3.4%. This was found by an independent
+reading of the change, not by the sign-off rows, which ran without mismatch except for the offset.
 
 **Over-neutralized pair.** Dummies 0.6 times the drain unit's width, tried to move the corner,
 took the loop's phase margin from about 80 to 40 to 55 degrees at every corner (scratch run). The

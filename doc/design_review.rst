@@ -9,7 +9,9 @@ diode in the CMFB, the bias and network as built, one operating-point window for
 and an independent reading of those changes added the rows V1 to V4. A review of the first cut
 over the whole specified range added W1 to W5, and an independent reading of the changes that mend
 W1 (shorter pair units, the load density, the dummies moved onto the inputs and a bias core that
-replicates the pair) added the rows X1 onwards. The last column names the bench, test or run that
+replicates the pair) added X1 and X2. That reading also ran 180 start-up runs over the range,
+opened the core's loop at eight corners, and checked the dummies' headroom, the loop margins over
+60 points and the offset over 200 seeds, and found no fault there. The last column names the bench, test or run that
 covers each row, or the part that will cover it once it is built.
 
 .. list-table::
@@ -71,7 +73,7 @@ covers each row, or the part that will cover it once it is built.
        regeneration takes about 3 ms, so a dead start-up branch would pass a 25 us run.
      - high
      - Hold final values to absolute windows (tail current from 50% below the least to 50% above
-       the greatest corner value, now 0.51 to 3.1 mA; output common mode within 30 mV of vocm); a
+       the greatest corner value, now 0.54 to 2.96 mA; output common mode within 30 mV of vocm); a
        run that misses one reports its whole length.
      - ``startup`` at every corner and both ramps; the faults check of ``signoff/bblpf.toml`` with
        ``tests/faults/startup_wrong_node.patch``; ``tests/test_measurements.py``
@@ -127,7 +129,7 @@ covers each row, or the part that will cover it once it is built.
      - When the operating point leaves the beta-multiplier in its zero-current state, the OTA makes
        almost no noise, and the noise row (a maximum alone) passes.
      - high
-     - Every AC and noise bench checks the tail current (0.51 to 3.1 mA, from 50% below the least
+     - Every AC and noise bench checks the tail current (0.54 to 2.96 mA, from 50% below the least
        to 50% above the greatest corner value) and the output common mode (within 30 mV of vocm) at
        its operating point, and stops with an error, printing no figure, when either is outside.
      - ``benches/lib/bias_check.ctl`` in ``ota_loop``, ``ota_swing``, ``ota_noise`` and
@@ -184,8 +186,8 @@ covers each row, or the part that will cover it once it is built.
        of swing gain at ss_hot and 7% of UGF at ss_cold, while extraction adds capacitance to
        arrays of several thousand um of gate width.
      - medium
-     - Hold 0.5 dB over both gain limits and 275 MHz of UGF before drawing. The present margins are
-       1.08 dB (ff_hot), 4.42 dB (ss_hot) and 290 MHz (ss_cold).
+     - Hold 0.5 dB over both gain limits and 275 MHz of UGF before drawing. The present figures are
+       34.07 dB (ff_hot), 32.41 dB (ss_hot) and 300 MHz (ss_hot).
      - ``signoff run signoff/bblpf.toml`` at the four corners; the extracted OTA once it is drawn
        (pending item ``layout``)
    * - W3
@@ -200,10 +202,10 @@ covers each row, or the part that will cover it once it is built.
      - Cutting the bias current at 85 C alone to mend W1 needs 27% at ff and 1.14 V, which takes
        ss_hot's UGF from 278 to about 230 MHz.
      - medium
-     - Not used. The replica core narrows the spread of the tail current (1.03 to 2.09 mA for 1.51 mA
+     - Not used. The replica core narrows the spread of the tail current (1.08 to 1.97 mA for 1.50 mA
        at tt, against 0.82 to 2.03 mA for 1.30 mA) and the pair's gm follows it, while the load
        density and the shorter pair units give the headroom.
-     - ``ota_loop`` at ss_hot and ss_cold (300 and 290 MHz)
+     - ``ota_loop`` at ss_hot and ss_cold (300 MHz at both)
    * - W5
      - ``at`` reaches only supply, temperature and deck parameters, so the process and passive
        points of W1 cannot become rows by ``at``, and a fix checked at ff with low passives could
@@ -212,3 +214,24 @@ covers each row, or the part that will cover it once it is built.
      - Named corners in ``signoff/range.toml``, a configuration of the project's own at every process
        corner at 1.14 V and 85 C with low passives, whose limits are the specification's.
      - ``signoff run signoff/range.toml`` in CI
+   * - X1
+     - The first replica core had 55 mV across its 1.08 kOhm resistor at ss_cold, so one sigma of
+       the diode's threshold (3.4 mV) moved the tail current by 6% and the kit's 2 nm length draw on
+       each undivided source unit by 4%. The tail's sigma over 100 seeds was 9.4% at ss_cold
+       against 2.3% for the first cut, and seeds 99 and 51 gave 233 and 241 MHz of loaded UGF.
+     - medium
+     - Density ratio 16, four diode and eight wide instances, 0.15 V across the resistor at tt.
+       Over 30 seeds at ss_cold the tail's sigma is 3.4% (scratch run), and the least UGF is 288 MHz (``signoff run signoff/range.toml``).
+     - ``range_ugf_mismatch`` in ``signoff/range.toml`` (every one of 30 samples at slow and cold)
+   * - X2
+     - The corner frequency reaches the edges of its 15 to 27 MHz row at the passives-against-
+       transistors points: 15.02 MHz with fast devices, high passives, 85 C and 1.14 V, and
+       26.98 MHz with slow devices, low passives, -40 C and 1.32 V. Over 40 mismatch seeds 23 fall
+       below 15 MHz at the first point and 17 above 27 MHz at the second. The first cut was as
+       close. The passives take 80% of the row's width, and the loop's crossover near 25 MHz
+       makes the rest depend on the OTA.
+     - medium
+     - None yet. No single Cf centres both ends; a trimmed Cf, or a loop crossover well above the
+       corner, is needed. Listed under ``crossings`` in ``signoff/pending`` with the present
+       figures (27.04 and 15.06 MHz).
+     - ``make crossings`` (both points, run once, outside CI)

@@ -31,37 +31,40 @@ estimated wire loads, no layout yet). The rows of the specification come from `s
 signoff/bblpf.toml` at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives),
 ss_hot (1.14 V, 85 C, high passives) and ff_hot (1.32 V, 85 C, low passives). The range rows come
 from `signoff run signoff/range.toml` at every process corner at 1.14 V and 85 C with low
-passives, which the locked corners do not reach. The worst corner is named where a row holds at
-every corner.
+passives, which the locked corners do not reach, and from 30 mismatch samples at slow and cold.
+The worst corner is named where a row holds at every corner.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| Loaded open-loop DC gain | at least 33 dB | 34.08 dB | ff_hot | 1.08 dB |
-| Loaded OTA unity-gain frequency | at least 250 MHz | 290 MHz | ss_cold | 16% |
-| Loop phase margin | at least 60 deg | 76.7 deg | ss_cold | 16.7 deg |
-| Least gain across a 0.5 Vppd output | at least 28 dB | 32.42 dB | ss_hot | 4.42 dB |
-| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 4.95 nV/rtHz | ss_hot | |
-| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.83 mV | tt | |
-| Common-mode loop phase margin | at least 60 deg | 75.0 deg | ss_cold | |
-| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.010 us | ss_cold, 1 us ramp | |
+| Loaded open-loop DC gain | at least 33 dB | 34.07 dB | ff_hot | 1.07 dB |
+| Loaded OTA unity-gain frequency | at least 250 MHz | 300 MHz | ss_hot | 20% |
+| Loop phase margin | at least 60 deg | 77.4 deg | ss_cold | 17.4 deg |
+| Least gain across a 0.5 Vppd output | at least 28 dB | 32.41 dB | ss_hot | 4.41 dB |
+| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 4.94 nV/rtHz | ss_hot | |
+| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.42 mV | tt | |
+| Common-mode loop phase margin | at least 60 deg | 74.9 deg | ss_cold | |
+| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.016 us | ss_hot, 1 us ramp | |
 | Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner | |
-| Supply current | at most 2.5 mA at tt | 2.06 mA | tt | |
+| Supply current | at most 2.5 mA at tt | 2.05 mA | tt | |
 | Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.06 dB | tt | |
-| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.94 to 6.18 dB | ff_hot, ss_cold | |
+| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.94 to 6.17 dB | ff_hot, ss_cold | |
 | -3 dB corner, tt | 18 to 22 MHz | 20.31 MHz | tt | |
-| -3 dB corner, every corner | 15 to 27 MHz | 17.15 to 21.11 MHz | ss_hot, ff_hot | |
-| Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.35 dB | ff, low passives | 0.35 dB |
-| Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.22 dB | fs, low passives | 2.22 dB |
-| Loaded DC gain, stretch | at least 38 dB | 34.08 dB, missed | ff_hot | |
+| -3 dB corner, every corner | 15 to 27 MHz | 17.15 to 21.15 MHz | ss_hot, ff_hot | |
+| Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.37 dB | ff, low passives | 0.37 dB |
+| Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.44 dB | fs, low passives | 2.44 dB |
+| Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 288 MHz | ss_cold, sample 23 | 15% |
+| Loaded DC gain, stretch | at least 38 dB | 34.07 dB, missed | ff_hot | |
 | Model against transistors at 60 MHz | at most 0.5 dB | not built yet | | |
 | Closed-loop HD3 at 2 MHz, stretch (model) | at most -55 dBc | not built yet | | |
 
 The margins are those held for the layout: at least 0.5 dB over both gain limits and 275 MHz of
 loaded UGF at every locked corner. `make crossings` runs the blocks' shortest benches at the
 points where the range's extremes cross (slow and cold, fast and hot at the low supply, each
-process extreme with the opposite passives, sf and fs), outside CI, and every figure held there.
-`doc/design_notes.rst` gives its table. The tightest is the corner frequency, 15.02 MHz with fast
-devices, high passives, 1.14 V and 85 C.
+process extreme with the opposite passives, sf and fs), outside CI. `doc/design_notes.rst` gives
+its table. Every figure holds there but the -3 dB corner with slow devices, low passives, -40 C and
+1.32 V, which is 27.04 MHz against 27 MHz, while the other end of the spread is 15.06 MHz with fast
+devices, high passives, 85 C and 1.14 V. An untrimmed Cf cannot centre both, and the point is on
+the pending list.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints on every run. A deliberate start-up slip (`tests/faults/startup_wrong_node.patch`)
