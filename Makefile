@@ -1,12 +1,12 @@
 # Baseband low-pass filter
 
 CONFIG := signoff/bblpf.toml
-CONFIGS := signoff/bblpf.toml signoff/range.toml
+CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/ota.toml
 BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim crossings characterize clean
+.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract
 
 all: build
 
@@ -24,18 +24,32 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the project's tests, then the open items
-ci: build test
+ci: build extract test
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
 # the range's crossings, outside CI
-crossings:
+crossings: extract
 	signoff run characterization/crossings.toml
 
 # the plots need matplotlib, which a fresh machine lacks
 characterize:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) characterization/characterize.py
+
+# draw the OTA core from the kit's PCells, then measure LU.b and the wide-metal spacing on it
+layout:
+	$(PYTHON) layout/ota.py
+	$(PYTHON) scripts/rule_check.py build/gds/ota.gds --top ota
+
+# extract the drawn OTA, then merge its parallel fingers so that the filter's benches run in seconds
+extract: layout
+	signoff extract layout/extract.toml ota --to build/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/ota.spice build/extracted/ota_merged.spice
+
+# picture of the drawn OTA core
+layout-png: layout
+	$(PYTHON) layout/render.py
 
 clean:
 	rm -rf build

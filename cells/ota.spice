@@ -31,16 +31,4 @@ xlcdp outp vcmfb ycp vdd sg13_lv_pmos w=1350u l=0.3u ng=270 ; drain unit of the 
 xlcsn ycn vcmfb vdd vdd sg13_lv_pmos w=225u l=0.3u ng=45 ; matches xlcsp
 xlcdn outn vcmfb ycn vdd sg13_lv_pmos w=1350u l=0.3u ng=270 ; matches xlcdp
 
-* add wire loads
-xwop outp vss cparasitic c=30f ; output across the pair, dummy and load arrays
-xwon outn vss cparasitic c=30f ; output across the pair, dummy and load arrays
-xwtl tail vss cparasitic c=15f ; tail strap under both pair halves
-xwxp xp vss cparasitic c=8f ; composite midpoint
-xwxn xn vss cparasitic c=8f ; composite midpoint
-xwyfp yfp vdd cparasitic c=5f ; load midpoint
-xwyfn yfn vdd cparasitic c=5f ; load midpoint
-xwycp ycp vdd cparasitic c=5f ; load midpoint
-xwycn ycn vdd cparasitic c=5f ; load midpoint
-xwcm vcmfb vss cparasitic c=15f ; gate line of both controlled halves
-
 .ends ota

@@ -22,7 +22,7 @@ xrf_p8 rf_p7 voutp vss rppd w=1u l=18.22u b=0 ; 4.75 kOhm segment
 * Feedback capacitor, p half
 * The top plate (PLUS) faces the virtual ground because the bottom plate carries the larger
 * capacitance to substrate, which the OTA output drives more easily than vxp tolerates.
-xcf_p vxp voutp cap_cmim w=10.3u l=10.3u ; 0.16 pF, trimmed for a 20.3 MHz closed-loop corner at tt
+xcf_p vxp voutp cap_cmim w=9.95u l=9.95u ; 0.15 pF, trimmed for a 20.35 MHz closed-loop corner at tt with the OTA extracted
 
 * Input resistor, n half
 xrin_n1 vinn rin_n1 vss rppd w=1u l=17.24u b=0 ; 4.5 kOhm segment, four in series give Rin = 18 kOhm
@@ -41,7 +41,7 @@ xrf_n7 rf_n6 rf_n7 vss rppd w=1u l=18.22u b=0 ; 4.75 kOhm segment
 xrf_n8 rf_n7 voutn vss rppd w=1u l=18.22u b=0 ; 4.75 kOhm segment
 
 * Feedback capacitor, n half
-xcf_n vxn voutn cap_cmim w=10.3u l=10.3u ; matches xcf_p, same orientation
+xcf_n vxn voutn cap_cmim w=9.95u l=9.95u ; matches xcf_p, same orientation
 
 * Wire loads
 xwire_vxp vxp vss cparasitic c=4f ; short virtual-ground strap to the OTA input

@@ -6,7 +6,8 @@ otherwise, a figure comes from the schematic (SPICE netlists with the kit's junc
 estimated wire loads) and names the run that made it: the characterization is ``make
 characterize`` (tt, 27 C only), the circuit figures are ``signoff run signoff/bblpf.toml`` at tt,
 ss_cold, ss_hot and ff_hot, the range figures are ``signoff run signoff/range.toml``, and the
-crossings are ``make crossings``. Figures marked as scratch runs come from ``signoff run`` on
+crossings are ``make crossings``. Since the OTA core was drawn, every ``signoff run`` simulates
+its extraction, and a figure from before then says that it comes from the schematic. Figures marked as scratch runs come from ``signoff run`` on
 modified copies of the cells with configurations that were not committed.
 
 Composite devices
@@ -167,8 +168,10 @@ Crossings
 ---------
 
 ``make crossings`` runs ``characterization/crossings.toml``, each block's shortest bench at the
-points where the range's extremes cross, against the specification's limits. It ran once on the
-present design, and every figure but one corner frequency held. Start-up figures are the worse of
+points where the range's extremes cross, against the specification's limits. The table below is
+the schematic run, made before the OTA was drawn, in which every figure but one corner frequency
+held. A second run on the extracted OTA held every figure, and its least figures are given after
+the table. Start-up figures are the worse of
 the two ramps (the 20 us ramp gave 0 everywhere), and the common-mode start-up was 0 everywhere.
 
 .. list-table:: Crossings (``make crossings``, schematic)
@@ -285,8 +288,55 @@ The corner frequency is the one figure that misses. With slow devices, low passi
 with its parasitics adds -9% and +7%, because the loop crosses over near 25 MHz, close to the
 corner. The two ends are 1.80 apart, as wide as the row, so no single Cf centres both, and a shorter
 pair unit (0.13 um) narrowed the ratio only to 1.79 (scratch run). The first cut was as close
-(15.25 MHz at ff, 85 C, 1.32 V with high passives, scratch run). The point is listed under
-``crossings`` in ``signoff/pending``. Every other figure holds at every crossing.
+(15.25 MHz at ff, 85 C, 1.32 V with high passives, scratch run). On the extracted OTA the same
+points give 26.00 and 15.36 MHz, inside the row, so nothing is left open there, but the margin is
+4% and 2%. The other least figures of that run are 33.37 dB of loaded gain and 30.69 dB across the
+swing (ff, 85 C, 1.14 V), 287.8 MHz of UGF (ss, -40 C, 1.32 V, high passives), 62.8 degrees of loop
+phase margin and 72.3 degrees of common-mode margin (ss, -40 C, 1.32 V, low passives).
+
+Layout
+------
+
+``layout/ota.py`` draws the OTA core from the kit's PCells, one instance at a time, and ``make
+layout`` writes ``build/gds/ota.gds``, 120.0 um x 107.9 um (12,952 um2), with 1,938 fingers, 48
+of them dummies. ``signoff run signoff/ota.toml`` finds no DRC error and matches LVS, and
+``scripts/rule_check.py`` measures LU.b (the farthest N+ point lies 9.84 um from a substrate tie)
+and the wide-metal spacing (no violation) on every build.
+
+.. image:: figures/ota_layout.png
+   :width: 450
+
+The rows are, from the bottom: the tail, the two rows of the input pair, the dummies, and eight
+rows of loads in an N-well. Each pair row is one diffusion of drain blocks from alternating sides,
+joined by source fingers on a shared tail column, and the upper row swaps the sides, so both
+sides have the same centroid. Because a side's 15 source fingers are odd, the two rows hold 8 and
+7 of them. The dummies sit in one row, xnp in two halves around xnn. Each load row interleaves all
+four composites, reads the same from either end and mirrors the row above, and two rows end in
+half blocks because a composite's 45 source fingers are odd. Metal2 tracks run along each row and
+Metal3 spines, mirrored about the centre, join the rows. Substrate ties run in four strips and
+well ties in three.
+
+The finger pitch of a PCell is its length plus 0.38 um, so abutting PCells share a column at
+0.53 um a finger for the pair, 0.68 um for the loads and 1.38 um for the tail.
+
+The extraction holds 2,643 fF of wiring. The outputs carry about 615 fF each, most of it from the
+PCells' own Metal1 columns between the output and midpoint columns, and the midpoints about 220 fF
+each. Alternating the order of the Metal2 tracks from row to row cut the coupling between the two
+outputs from 31 to 17 fF. On the extracted OTA the loop crosses over near 20 MHz against 25 MHz
+on the schematic, partly because the extraction drops the model's estimated overlap capacitance
+(pre_layout=0), and the loaded UGF falls by 7%, to 279.8 MHz at ss_hot. Cf was trimmed again on
+the extracted OTA, to 9.95 um x 9.95 um, for 20.35 MHz at tt.
+
+Magic extracts each finger as a device of its own, and ngspice took about 20 times longer on the
+1,938 devices, too long for CI. ``scripts/merge_fingers.py`` joins the fingers that have the same
+nets, width, length and junction areas into one device with m copies, which leaves 35 devices and
+every capacitor as extracted. Copies of one finger are exactly that finger in the model, so the
+merged netlist gives the same figures (316.5, 281.3, 279.8 and 353.1 MHz of UGF at the four corners
+on both netlists, and the same corner frequency). Fingers of unequal junction areas must stay
+apart: joining them as one device with summed areas and ng fingers moved the drain capacitance by
+14%, and averaging the areas over m copies by 0.3%. ``layout/extract.toml`` gives Magic's
+extraction alone, because a configuration that names its own netlist also extracts to that
+netlist.
 
 Design failures
 ---------------

@@ -9,7 +9,7 @@ diode in the CMFB, the bias and network as built, one operating-point window for
 and an independent reading of those changes added the rows V1 to V4. A review of the first cut
 over the whole specified range added W1 to W5, and an independent reading of the changes that mend
 W1 (shorter pair units, the load density, the dummies moved onto the inputs and a bias core that
-replicates the pair) added X1 and X2. That reading also ran 180 start-up runs over the range,
+replicates the pair) added X1 and X2. The plan of the OTA's layout added W6 and W7. That reading also ran 180 start-up runs over the range,
 opened the core's loop at eight corners, and checked the dummies' headroom, the loop margins over
 60 points and the offset over 200 seeds, and found no fault there. The last column names the bench, test or run that
 covers each row, or the part that will cover it once it is built.
@@ -114,7 +114,7 @@ covers each row, or the part that will cover it once it is built.
      - Drain units written as one device with ng = m have fingers as wide as W_u (35 to 400 um).
      - low
      - Fingers of 10 um or less: source unit ng = k, drain unit ng = k m.
-     - the cell netlists; LVS of the OTA core once it is drawn (pending item ``layout``)
+     - the cell netlists; LVS of the drawn OTA core in ``signoff/ota.toml``
    * - S1
      - With only the probes at the OTA outputs driven, the network fixes Vid as a fraction of the
        output, so Vod/Vid reads (gm1 + 1/Rin) r_out, the unloaded gain. At gm1 = 7 mS and
@@ -188,8 +188,8 @@ covers each row, or the part that will cover it once it is built.
      - medium
      - Hold 0.5 dB over both gain limits and 275 MHz of UGF before drawing. The present figures are
        34.07 dB (ff_hot), 32.41 dB (ss_hot) and 300 MHz (ss_hot).
-     - ``signoff run signoff/bblpf.toml`` at the four corners; the extracted OTA once it is drawn
-       (pending item ``layout``)
+     - ``signoff run signoff/bblpf.toml`` at the four corners, now on the extracted OTA (34.07 dB,
+       32.41 dB and 279.8 MHz there)
    * - W3
      - The start-up slip was set aside as uncatchable because it failed only at ss_cold on the 1 us
        ramp, although a fault is caught when its row fails at any one corner.
@@ -231,7 +231,27 @@ covers each row, or the part that will cover it once it is built.
        close. The passives take 80% of the row's width, and the loop's crossover near 25 MHz
        makes the rest depend on the OTA.
      - medium
-     - None yet. No single Cf centres both ends; a trimmed Cf, or a loop crossover well above the
-       corner, is needed. Listed under ``crossings`` in ``signoff/pending`` with the present
-       figures (27.04 and 15.06 MHz).
-     - ``make crossings`` (both points, run once, outside CI)
+     - None in the circuit. No single Cf centres both ends on the schematic (27.04 and 15.06 MHz);
+       on the extracted OTA both points hold, at 26.00 and 15.36 MHz, with 4% and 2% to spare. A
+       trimmed Cf would widen that.
+     - ``make crossings`` (both points, run once, outside CI, on the extracted OTA)
+   * - W6
+     - End dummies that share a diffusion with a signal net are extracted as extra devices (for
+       example gate on xp, drain and source on vss). LVS drops only a device whose gate, drain and
+       source are one net, and every end diffusion of a PCell is its source.
+     - medium
+     - Every end dummy is two fingers with gate, drain and source on vss or vdd. Where a row ends on
+       a supply column it shares it, and otherwise it gets a diffusion of its own.
+     - LVS of the drawn OTA in ``signoff/ota.toml`` (15 devices and 9 ports match)
+   * - W7
+     - Extraction sets pre_layout=0, which drops the model's estimate of the overlap capacitance on
+       drain units and dummies alike, and unbalanced wiring between the inputs and the outputs
+       moves the corner by about 0.46% per fF.
+     - low
+     - The dummies sit in one row between the pair and the loads, xnp in two halves around xnn, and
+       the spines of each net pair are mirrored about the centre. At tt with the same Cf the corner
+       is 21.27 MHz on the schematic and 20.35 MHz on the extracted OTA, and the gain at 60 MHz
+       -9.98 and -12.56 dB, because the loop's crossover falls from 25 to 20 MHz. Cf was trimmed
+       again on the extracted OTA.
+     - ``filter_ac`` at tt, ``signoff sim signoff/bblpf.toml filter_ac --corner tt`` with and without
+       ``--schematic``

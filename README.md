@@ -26,49 +26,66 @@ the output common mode at vocm.
 
 ## Results
 
-Every figure below is from the schematic (SPICE netlists with the kit's junction areas and
-estimated wire loads, no layout yet). The rows of the specification come from `signoff run
-signoff/bblpf.toml` at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives),
-ss_hot (1.14 V, 85 C, high passives) and ff_hot (1.32 V, 85 C, low passives). The range rows come
-from `signoff run signoff/range.toml` at every process corner at 1.14 V and 85 C with low
-passives, which the locked corners do not reach, and from 30 mismatch samples at slow and cold.
-The worst corner is named where a row holds at every corner.
+The OTA core is drawn and every transistor row simulates its extraction (capacitance only), with
+the bias, CMFB and network from their schematics (SPICE netlists with the kit's junction areas and
+estimated wire loads). The rows of the specification come from `signoff run signoff/bblpf.toml`
+at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives), ss_hot (1.14 V, 85 C,
+high passives) and ff_hot (1.32 V, 85 C, low passives). The range rows come from `signoff run
+signoff/range.toml` at every process corner at 1.14 V and 85 C with low passives, which the
+locked corners do not reach, and from 30 mismatch samples at slow and cold. `signoff run
+signoff/ota.toml` signs off the drawn OTA alone (DRC, LVS, extraction and its loaded UGF). The
+worst corner is named where a row holds at every corner.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
 | Loaded open-loop DC gain | at least 33 dB | 34.07 dB | ff_hot | 1.07 dB |
-| Loaded OTA unity-gain frequency | at least 250 MHz | 300 MHz | ss_hot | 20% |
-| Loop phase margin | at least 60 deg | 77.4 deg | ss_cold | 17.4 deg |
+| Loaded OTA unity-gain frequency | at least 250 MHz | 279.8 MHz | ss_hot | 12% |
+| Loop phase margin | at least 60 deg | 68.7 deg | ss_cold | 8.7 deg |
 | Least gain across a 0.5 Vppd output | at least 28 dB | 32.41 dB | ss_hot | 4.41 dB |
-| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 4.94 nV/rtHz | ss_hot | |
-| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.42 mV | tt | |
-| Common-mode loop phase margin | at least 60 deg | 74.9 deg | ss_cold | |
+| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 5.02 nV/rtHz | ss_hot | |
+| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.25 mV | tt | |
+| Common-mode loop phase margin | at least 60 deg | 74.0 deg | ss_cold | |
 | Bias settling after 1 us and 20 us ramps | at most 2 us | 0.016 us | ss_hot, 1 us ramp | |
 | Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner | |
 | Supply current | at most 2.5 mA at tt | 2.05 mA | tt | |
-| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.06 dB | tt | |
-| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.94 to 6.17 dB | ff_hot, ss_cold | |
-| -3 dB corner, tt | 18 to 22 MHz | 20.31 MHz | tt | |
-| -3 dB corner, every corner | 15 to 27 MHz | 17.15 to 21.15 MHz | ss_hot, ff_hot | |
+| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.08 dB | tt | |
+| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.95 to 6.20 dB | ff_hot, ss_cold | |
+| -3 dB corner, tt | 18 to 22 MHz | 20.35 MHz | tt | |
+| -3 dB corner, every corner | 15 to 27 MHz | 17.27 to 21.10 MHz | ss_hot, ff_hot | |
 | Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.37 dB | ff, low passives | 0.37 dB |
 | Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.44 dB | fs, low passives | 2.44 dB |
-| Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 288 MHz | ss_cold, sample 23 | 15% |
+| Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 269.3 MHz | ss_cold, sample 23 | 8% |
+| Drawn OTA alone: DRC, LVS, loaded UGF | zero errors, match, at least 250 MHz | clean, match, 279.8 MHz | ss_hot | |
 | Loaded DC gain, stretch | at least 38 dB | 34.07 dB, missed | ff_hot | |
 | Model against transistors at 60 MHz | at most 0.5 dB | not built yet | | |
 | Closed-loop HD3 at 2 MHz, stretch (model) | at most -55 dBc | not built yet | | |
 
-The margins are those held for the layout: at least 0.5 dB over both gain limits and 275 MHz of
-loaded UGF at every locked corner. `make crossings` runs the blocks' shortest benches at the
-points where the range's extremes cross (slow and cold, fast and hot at the low supply, each
-process extreme with the opposite passives, sf and fs), outside CI. `doc/design_notes.rst` gives
-its table. Every figure holds there but the -3 dB corner with slow devices, low passives, -40 C and
-1.32 V, which is 27.04 MHz against 27 MHz, while the other end of the spread is 15.06 MHz with fast
-devices, high passives, 85 C and 1.14 V. An untrimmed Cf cannot centre both, and the point is on
-the pending list.
+Before the OTA was drawn, its schematic held 300 MHz of loaded UGF and 77.4 degrees of loop phase
+margin at the worst locked corner, against the 275 MHz that was kept for the layout. The
+extraction took 7% of the UGF and moved the loop's crossover from 25 to 20 MHz, and Cf was trimmed
+again on it. `make crossings` runs the blocks' shortest benches at the points where the range's
+extremes cross (slow and cold, fast and hot at the low supply, each process extreme with the
+opposite passives, sf and fs), outside CI, and every figure holds there on the extracted OTA. The
+tightest are the -3 dB corner, 15.36 MHz with fast devices, high passives, 85 C and 1.14 V and
+26.00 MHz with slow devices, low passives, -40 C and 1.32 V, and the loop phase margin, 62.8
+degrees at the latter. `doc/design_notes.rst` gives the crossings' table.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints on every run. A deliberate start-up slip (`tests/faults/startup_wrong_node.patch`)
-is planted by the faults check of `signoff/bblpf.toml` and must fail the bias start-up row.
+which CI prints on every run. Two deliberate slips are planted by the faults checks: a start-up
+device on the wrong node (`tests/faults/startup_wrong_node.patch`, which must fail the bias
+start-up row) and a gate of the input pair's layout on the wrong input
+(`tests/faults/pair_gate_slip.patch`, which must fail LVS).
+
+## Layout
+
+The OTA core is 120.0 um x 107.9 um (12,952 um2). From the bottom: the tail, the input pair in
+two common-centroid rows, the neutralizing dummies, and eight rows of interdigitated loads in an
+N-well, joined by mirrored Metal3 spines. `make layout` draws it into `build/gds/ota.gds` and
+checks LU.b and the wide-metal spacing with `scripts/rule_check.py`, `make extract` extracts it
+and merges its parallel fingers into `build/extracted/ota_merged.spice`, and `make layout-png`
+renders the picture below.
+
+![OTA core layout](doc/figures/ota_layout.png)
 
 ## Ports
 
@@ -86,19 +103,23 @@ The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.sp
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3
-with pytest and numpy, and `signoff`, the project's sign-off command. The last line that `signoff
+with pytest, numpy and the klayout module, and `signoff`, the project's sign-off command, which
+brings KLayout's DRC, Magic and netgen. The last line that `signoff
 run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list. `make characterize` also needs matplotlib, which
 the target installs with pip.
 
-To run the filter at tt and print its passband gain, -3 dB corner and gain at 60 MHz:
+The filter's benches simulate the extracted OTA, so draw and extract it first. Then, to run the
+filter at tt and print its passband gain, -3 dB corner and gain at 60 MHz:
 
 ```
+make extract
 make sim BENCH=filter_ac CORNER=tt
 ```
 
 Any other bench of `signoff/bblpf.toml` runs the same way (for example `BENCH=ota_loop`). To run
-the tests and print the open items, then the whole sign-off of both configurations, as CI does:
+the netlist check, draw and extract the OTA, run the tests and print the open items, then the
+whole sign-off of the three configurations, as CI does:
 
 ```
 make ci
