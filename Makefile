@@ -6,7 +6,7 @@ BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract
+.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract linearity
 
 all: build
 
@@ -31,6 +31,11 @@ ci: build extract test
 # the range's crossings, outside CI
 crossings: extract
 	signoff run characterization/crossings.toml
+
+# the model's distortion over level and frequency at tt, outside CI
+linearity: extract
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) scripts/linearity.py build/signoff/bblpf.sim.model/spec/model/tt/model.params characterization/linearity.txt
 
 # the plots need matplotlib, which a fresh machine lacks
 characterize:

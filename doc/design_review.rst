@@ -9,7 +9,8 @@ diode in the CMFB, the bias and network as built, one operating-point window for
 and an independent reading of those changes added the rows V1 to V4. A review of the first cut
 over the whole specified range added W1 to W5, and an independent reading of the changes that mend
 W1 (shorter pair units, the load density, the dummies moved onto the inputs and a bias core that
-replicates the pair) added X1 and X2. The plan of the OTA's layout added W6 and W7. That reading also ran 180 start-up runs over the range,
+replicates the pair) added X1 and X2. The plan of the OTA's layout added W6 and W7, and the plan of
+the real-number model W8 and W9. That reading also ran 180 start-up runs over the range,
 opened the core's loop at eight corners, and checked the dummies' headroom, the loop margins over
 60 points and the offset over 200 seeds, and found no fault there. The last column names the bench, test or run that
 covers each row, or the part that will cover it once it is built.
@@ -67,7 +68,8 @@ covers each row, or the part that will cover it once it is built.
      - high
      - Use the loaded figures as a voltage-output block, or unloaded gm, r_out and C_out, and carry
        Cf plus Cgd and the OTA input capacitance from a block bench at the same corner.
-     - not built yet: the model bench (pending item ``model``)
+     - the ``model`` bench at every corner, which takes unloaded two-port figures of the extracted OTA
+       and adds the load once (model against transistors within 0.01 dB at 60 MHz)
    * - R7
      - A bias that never starts is flat after the ramp and reads as settled. At ss_cold the leakage
        regeneration takes about 3 ms, so a dead start-up branch would pass a 25 us run.
@@ -142,10 +144,10 @@ covers each row, or the part that will cover it once it is built.
        2 to 3 dB, although its corner still lies within 8%.
      - high
      - Take the model's OTA capacitances from the OTA's differential two-port at each corner
-       (feedback from Y12, input and output shunts from Y11 + Y12 and Y22 + Y21), or carry Cn
-       explicitly.
-     - not built yet: the model bench (pending item ``model``), with one run that leaves out the Cn
-       terms to show the gap
+       (feedback -Y12, input shunt Y11 + Y12, output shunt Y22 + Y12, transconductance Y21 - Y12).
+       An earlier form of this row gave the output shunt as Y22 + Y21, which W8 corrects.
+     - the ``model`` bench at every corner, whose two-port holds the dummies as drawn and
+       extracted
    * - V2
      - At the fast, hot, 1.14 V crossing the loads keep only about 0.34 V of V_SD at 19.5 uA per
        slice, and the 0.2 dB of gain margin at ff_hot is gone. The simulation confirmed it: 31.7 dB
@@ -255,3 +257,24 @@ covers each row, or the part that will cover it once it is built.
        again on the extracted OTA.
      - ``filter_ac`` at tt, ``signoff sim signoff/bblpf.toml filter_ac --corner tt`` with and without
        ``--schematic``
+   * - W8
+     - The model plan took the OTA's output shunt as Y22 + Y21, which contains the transconductance:
+       the model's loaded gain falls near 0 dB, about 15 dB off at 60 MHz, or gets a right-half-plane
+       pole, and the model's own gain row then fails on the clean design, so the composite fault
+       catches nothing.
+     - high
+     - Feedback -Y12, input shunt Y11 + Y12, output shunt Y22 + Y12 and transconductance Y21 - Y12 of
+       the half circuit, conductances read at 1 kHz and capacitances at 60 MHz at each corner. The
+       model then meets the transistors within 0.01 dB at 60 MHz, and its loaded DC gain is within
+       0.02 dB of ``ota_loop``'s at every corner.
+     - the ``model`` bench at every corner; ``tests/test_model_bench.py`` (a known pi two-port comes
+       back element by element)
+   * - W9
+     - A two-port read at the OTA's pins holds none of the output's other loads. Leaving out the 1 pF
+       load costs 3.0 dB at 60 MHz, adding it twice 2.7 dB, and leaving out the CMFB gates and the
+       network's own capacitance (about 0.23 pF per side) 0.34 dB of the 0.5 dB budget.
+     - medium
+     - The model adds the load (2 pF per side), the CMFB's input admittance from a block bench and
+       the network's own capacitances from an AC run of the network once, outside the two-port.
+       Leaving out the CMFB term alone costs 0.20 to 0.21 dB at 60 MHz.
+     - the ``model`` bench at every corner, which also prints gain_err_without_cmfb_db

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+HIGH_HZ = 60e6
+LOW_HZ = 1e3
+LOAD_FARADS = 2e-12
+SWING_POINT = re.compile(r"^swing point at (\S+) V: gain (\S+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+RESULT = re.compile(r"^result (\w+) (\S+) (\S+) (\S+)$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# Simulator runs
+
+def run_deck(name, text, folder):
+    """Run one ngspice deck in the bench folder and return its standard output."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"model bench: running {deck.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if FAILURE.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{deck.name} failed: {(bad or log.split(chr(10))[-5:])[0].strip()}")
+    return done.stdout
+
+
+def head(header, netlist, title):
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {ROOT}/cells/bblpf.spice", ""])
+
+
+def results(text, count):
+    """Read 'result NAME FREQ RE IM' lines into {(NAME, FREQ): complex}."""
+    found = {}
+    for line in text.split("\n"):
+        match = RESULT.match(line.strip())
+        if match:
+            try:
+                found[(match[1], float(match[2]))] = complex(float(match[3]), float(match[4]))
+            except ValueError:
+                raise BenchError(f"garbled result: {line.strip()}") from None
+    if len(found) != count:
+        raise BenchError(f"expected {count} results, found {len(found)}")
+    return found
+
+
+def figures(text):
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def bench_deck(bench, header, netlist, extra=""):
+    """A project bench with its includes written out, on the corner's header and netlist."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = re.sub(r"(?m)^\.include\s+\.\./cells/bblpf\.spice\s*$",
+                  f".include {header}\n.include {netlist}\n.include {ROOT}/cells/bblpf.spice", text)
+    text = re.sub(r"(?m)^\.include\s+(lib/\S+)\s*$", lambda match: f".include {ROOT}/benches/{match[1]}", text)
+    title, body = text.split("\n", 1)
+    return f"{title}\n{extra}\n{body}"
+
+
+# Operating point and small-signal decks
+
+def ac_lines(run, sources, probes):
+    """Control lines that run one antiphase excitation at both frequencies and print the probes."""
+    lines = []
+    for name, phase in sources:
+        lines.append(f"alter {name} acmag=0.5")
+        lines.append(f"alter {name} acphase={phase}")
+    for frequency in (LOW_HZ, HIGH_HZ):
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for probe, expression in probes.items():
+            lines += [f"let value = {expression}", "let real_part = real(value)", "let imag_part = imag(value)",
+                      f'echo result {probe}_{run} {frequency:g} $&real_part $&imag_part']
+    for name, _ in sources:
+        lines.append(f"alter {name} acmag=0")
+    return lines
+
+
+def operating_point(header, netlist, folder):
+    text = head(header, netlist, "Filter operating point") + "\n".join([
+        f".include {ROOT}/benches/lib/filter_probed.inc", f".include {ROOT}/benches/lib/stimulus.inc",
+        ".param vdiff=0 vos_series=0", "vsupply vdd 0 dc {vdd}", ".control", "set num_threads=1",
+        f".include {ROOT}/benches/lib/bias_check.ctl",
+        "let points = vector(7)", "let points[0] = v(vxp)", "let points[1] = v(vxn)", "let points[2] = v(ota_outp)",
+        "let points[3] = v(ota_outn)", "let points[4] = v(vocm)", "let points[5] = v(vinp)", "let points[6] = v(vinn)",
+        'echo points $&points', ".endc", ".end", ""])
+    out = run_deck("op", text, folder)
+    match = re.search(r"(?m)^points (.+)$", out)
+    if not match:
+        raise BenchError("operating point not printed")
+    values = [float(value) for value in match[1].split()]
+    if len(values) != 7:
+        raise BenchError(f"operating point garbled: {match[1]}")
+    return dict(zip(("vxp", "vxn", "outp", "outn", "vocm", "vinp", "vinn"), values))
+
+
+def ota_twoport(header, netlist, point, folder):
+    """Half-circuit Y parameters of the OTA at its pins: port 1 is inn (the filter's vxp), port 2 is outp."""
+    sources = [f"vdrive_inp inp_drive 0 dc {point['vxn']}", f"vdrive_inn inn_drive 0 dc {point['vxp']}",
+               f"vdrive_outp outp_drive 0 dc {point['outp']}", f"vdrive_outn outn_drive 0 dc {point['outn']}"]
+    text = head(header, netlist, "OTA two-port") + "\n".join([
+        "vsupply vdd 0 dc {vdd}", f"vref vocm 0 dc {point['vocm']}",
+        "xbias vdd 0 vbn vbp bias", "xcmfb vdd 0 outp_drive outn_drive vocm vbn vcmfb cmfb",
+        "xota vdd 0 inp_pin inn_pin outp_pin outn_pin vbn vbp vcmfb ota",
+        "vsense_inp inp_drive inp_pin 0", "vsense_inn inn_drive inn_pin 0",
+        "vsense_outp outp_drive outp_pin 0", "vsense_outn outn_drive outn_pin 0", *sources,
+        ".control", "set num_threads=1", "op",
+        *ac_lines("in", [("vdrive_inn", 0), ("vdrive_inp", 180)],
+                  {"y11": "(i(vsense_inn) - i(vsense_inp))", "y21": "(i(vsense_outp) - i(vsense_outn))"}),
+        *ac_lines("out", [("vdrive_outp", 0), ("vdrive_outn", 180)],
+                  {"y12": "(i(vsense_inn) - i(vsense_inp))", "y22": "(i(vsense_outp) - i(vsense_outn))"}),
+        ".endc", ".end", ""])
+    found = results(run_deck("twoport", text, folder), 8)
+
+    # each half current is half the difference, each half voltage is 0.5
+    return {name: {frequency: value for (key, frequency), value in found.items() if key.startswith(name)}
+            for name in ("y11", "y21", "y12", "y22")}
+
+
+def cmfb_load(header, netlist, point, folder):
+    """Half-circuit admittance that the CMFB's inputs put on each output."""
+    text = head(header, netlist, "CMFB input admittance") + "\n".join([
+        "vsupply vdd 0 dc {vdd}", f"vref vocm 0 dc {point['vocm']}", "xbias vdd 0 vbn vbp bias",
+        "xcmfb vdd 0 outp_pin outn_pin vocm vbn vcmfb cmfb",
+        "vsense_outp outp_drive outp_pin 0", "vsense_outn outn_drive outn_pin 0",
+        f"vdrive_outp outp_drive 0 dc {point['outp']}", f"vdrive_outn outn_drive 0 dc {point['outn']}",
+        ".control", "set num_threads=1", "op",
+        *ac_lines("out", [("vdrive_outp", 0), ("vdrive_outn", 180)], {"ycmfb": "(i(vsense_outp) - i(vsense_outn))"}),
+        ".endc", ".end", ""])
+    found = results(run_deck("cmfb", text, folder), 2)
+    return {frequency: value for (_, frequency), value in found.items()}
+
+
+def network(header, netlist, point, folder):
+    """Half-circuit Y matrix of the input and feedback network over its input, vx and output nodes."""
+    nodes = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("outp", "outn")}
+    pins = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("voutp", "voutn")}
+    lines = ["vsupply vdd 0 dc {vdd}", "xnet net_vinp net_vinn net_vxp net_vxn net_voutp net_voutn 0 rcnet"]
+    for node, (positive, negative) in pins.items():
+        for pin, level in ((positive, nodes[node][0]), (negative, nodes[node][1])):
+            lines.append(f"vdrive_{pin} drive_{pin} 0 dc {point[level]}")
+            lines.append(f"vsense_{pin} drive_{pin} net_{pin} 0")
+    probes = {f"y{row}": f"(i(vsense_{pins[row][0]}) - i(vsense_{pins[row][1]}))" for row in pins}
+    control = []
+    for node, (positive, negative) in pins.items():
+        control += ac_lines(node, [(f"vdrive_{positive}", 0), (f"vdrive_{negative}", 180)], probes)
+    text = head(header, netlist, "Network admittance") + "\n".join(
+        lines + [".control", "set num_threads=1", "op"] + control + [".endc", ".end", ""])
+    found = results(run_deck("network", text, folder), 18)
+    return {(row, column): {frequency: value for (key, frequency), value in found.items() if key == f"y{row}_{column}"}
+            for row in pins for column in pins}
+
+
+def transistor_gain(header, netlist, folder):
+    """Closed-loop gain of the whole filter at 2 MHz and 60 MHz, input pins to outputs."""
+    text = bench_deck("filter_ac", header, netlist)
+    text = text[:text.index(".control")] + "\n".join([
+        ".control", "set num_threads=1", "op",
+        "ac lin 1 2meg 2meg", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
+        "let real_part = real(response)", "let imag_part = imag(response)", 'echo result gain 2e+06 $&real_part $&imag_part',
+        f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
+        "let real_part = real(response)", "let imag_part = imag(response)",
+        f'echo result gain {HIGH_HZ:g} $&real_part $&imag_part', ".endc", ".end", ""])
+    found = results(run_deck("transistors", text, folder), 2)
+    return {frequency: value for (_, frequency), value in found.items()}
+
+
+def swing_points(header, netlist, folder):
+    """Loaded gain of the OTA at each output of the project's DC sweep."""
+    out = run_deck("swing", bench_deck("ota_swing", header, netlist), folder)
+    points = []
+    for line in out.split("\n"):
+        match = SWING_POINT.match(line.strip())
+        if match:
+            points.append((float(match[1]), float(match[2])))
+    if len(points) != 9:
+        raise BenchError(f"expected 9 swing points, found {len(points)}")
+    return points
+
+
+def offset_and_noise(header, netlist, folder):
+    offset = figures(run_deck("offset", bench_deck("offset", header, netlist), folder))
+    run_deck("noise", bench_deck("ota_noise", header, netlist), folder)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/noise_sum.py"), "--raw", str(folder / "noise.raw")],
+                          capture_output=True, text=True)
+    noise = figures(done.stdout)
+    if done.returncode != 0 or "vn_nv" not in noise or "vos_mv" not in offset:
+        raise BenchError("offset or noise bench printed no figure")
+    return offset["vos_mv"] * 1e-3, noise["vn_nv"] * 1e-9
+
+
+# Model parameters
+
+def pi_model(y11, y12, y21, y22, frequency):
+    """Shunts, feedback and transconductance of a two-port, as conductance and capacitance at one frequency."""
+    omega = 2 * math.pi * frequency
+    parts = {"in": y11 + y12, "out": y22 + y12, "fb": -y12, "gm": y21 - y12}
+    return {name: (value.real, value.imag / omega) for name, value in parts.items()}
+
+
+def fit_swing(points):
+    """a1 and a2 of gain(v) / gain(0) = 1 + a1 v + a2 v^2 over the sweep's outputs."""
+    outputs = numpy.array([point[0] for point in points])
+    gains = numpy.array([point[1] for point in points])
+    if len(outputs) < 3 or numpy.any(gains <= 0) or not numpy.all(numpy.isfinite(gains)):
+        raise BenchError("swing points unusable for a fit")
+    a2, a1, a0 = numpy.polyfit(outputs, gains, 2)
+    return a1 / a0, a2 / a0, a0
+
+
+def gm_pole(gm_low, gm_high, frequency):
+    """Pole frequency of gm_low / (1 + j f / f_pole) that has gm_high's phase at f, or 0 for none."""
+    lag = -math.atan2(gm_high.imag, gm_high.real) if gm_low > 0 else math.atan2(-gm_high.imag, -gm_high.real)
+    if lag <= 0:
+        return 0.0
+    return frequency / math.tan(lag)
+
+
+def model_parameters(ota, cmfb, net, point, vos, vn):
+    low = pi_model(ota["y11"][LOW_HZ], ota["y12"][LOW_HZ], ota["y21"][LOW_HZ], ota["y22"][LOW_HZ], LOW_HZ)
+    high = pi_model(ota["y11"][HIGH_HZ], ota["y12"][HIGH_HZ], ota["y21"][HIGH_HZ], ota["y22"][HIGH_HZ], HIGH_HZ)
+    omega = 2 * math.pi * HIGH_HZ
+
+    # current into the OTA's output pin leaves the output node, as the model's transconductance does
+    gm0 = low["gm"][0]
+    gm_high = ota["y21"][HIGH_HZ] - ota["y12"][HIGH_HZ]
+    net_low = {key: value[LOW_HZ] for key, value in net.items()}
+    net_high = {key: value[HIGH_HZ] for key, value in net.items()}
+    params = {
+        "rs": 0.0,
+        "rin": 1 / -net_low[("x", "in")].real,
+        "rf": 1 / -net_low[("x", "o")].real,
+        "cf": -net_high[("x", "o")].imag / omega,
+        "cx": (net_high[("x", "x")] + net_high[("x", "in")] + net_high[("x", "o")]).imag / omega,
+        "co": (net_high[("o", "o")] + net_high[("o", "x")] + net_high[("o", "in")]).imag / omega
+              + LOAD_FARADS + cmfb[HIGH_HZ].imag / omega,
+        "gm0": gm0,
+        "gm_pole_hz": gm_pole(gm0, gm_high, HIGH_HZ),
+        "gin": low["in"][0],
+        "cin": high["in"][1],
+        "gout": low["out"][0] + cmfb[LOW_HZ].real,
+        "cout": high["out"][1],
+        "gfb": low["fb"][0],
+        "cfb": high["fb"][1],
+        "vos": vos,
+        "vn": vn,
+    }
+    return params
+
+
+# Model runs
+
+def evaluate(params, cmfb, reference):
+    """Run the model at 60 MHz, with and without the CMFB's load, and at 2 MHz for HD3."""
+    import model_run
+    import tone
+
+    # hold the noise out of the small-signal and distortion figures, which it would only blur
+    quiet = dict(params, vn=0.0)
+    omega = 2 * math.pi * HIGH_HZ
+    without_cmfb = dict(quiet, co=quiet["co"] - cmfb[HIGH_HZ].imag / omega, gout=quiet["gout"] - cmfb[LOW_HZ].real)
+    model_high = tone.gain(*model_run.run(quiet, HIGH_HZ, 0.1, 20, 300e-9, 5e-12), HIGH_HZ)[0]
+    model_bare = tone.gain(*model_run.run(without_cmfb, HIGH_HZ, 0.1, 20, 300e-9, 5e-12), HIGH_HZ)[0]
+    transistors_high = 20 * math.log10(abs(reference[HIGH_HZ]))
+
+    # drive 0.5 Vppd out of a gain near 2
+    passband = abs(reference[2e6])
+    time, vin, vout = model_run.run(quiet, 2e6, 0.25 / passband, 10, 1e-6, 25e-12)
+    _, hd3 = tone.distortion(time, vout, 2e6)
+    return {
+        "gain_err_db": abs(model_high - transistors_high),
+        "hd3_dbc": hd3,
+        "dc_gain_db": model_run.loaded_dc_gain_db(params),
+        "model_60mhz_db": model_high,
+        "transistors_60mhz_db": transistors_high,
+        "gain_err_without_cmfb_db": abs(model_bare - transistors_high),
+        "out_vppd": 2 * tone.harmonic(time, vout, 2e6)[0],
+    }
+
+
+# Entry
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model_bench"))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not Path(header).exists() or not Path(netlist).exists():
+        print("model bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
+        return 1
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT_INIT, folder / ".spiceinit")
+    try:
+        point = operating_point(header, netlist, folder)
+        ota = ota_twoport(header, netlist, point, folder)
+        cmfb = cmfb_load(header, netlist, point, folder)
+        net = network(header, netlist, point, folder)
+        reference = transistor_gain(header, netlist, folder)
+        a1, a2, _ = fit_swing(swing_points(header, netlist, folder))
+        vos, vn = offset_and_noise(header, netlist, folder)
+        params = model_parameters(ota, cmfb, net, point, vos, vn)
+        params.update(a1=a1, a2=a2)
+        (folder / "model.params").write_text("".join(f"{name} = {float(value)!r}\n" for name, value in params.items()))
+        print(f"model bench: parameters in {folder / 'model.params'}")
+        report = evaluate(params, cmfb, reference)
+    except Exception as error:
+        print(f"model bench: {type(error).__name__}: {error}")
+        return 1
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Run the filter's real-number model in Icarus Verilog"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tone  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "bblpf.sv"
+BUILD = ROOT / "build" / "model"
+TOP = "bblpf_bench"
+DONE = "bblpf_bench: done"
+
+# differential half circuit, SI units, admittances per side
+PARAMETERS = {
+    "rs": "source resistance, Ohm",
+    "rin": "input resistor, Ohm",
+    "rf": "feedback resistor, Ohm",
+    "cf": "feedback capacitor, F",
+    "cx": "network capacitance from X to ground, F",
+    "co": "load, CMFB and network capacitance from O to ground, F",
+    "gm0": "OTA transconductance at DC, S",
+    "gm_pole_hz": "transconductance pole, Hz, 0 for none",
+    "gin": "OTA input conductance, S",
+    "cin": "OTA input capacitance, F",
+    "gout": "OTA output conductance, S",
+    "cout": "OTA output capacitance, F",
+    "gfb": "OTA feedback conductance from X to O, S",
+    "cfb": "OTA feedback capacitance from X to O, F",
+    "a1": "linear coefficient of gain against differential output, 1/V",
+    "a2": "square coefficient of gain against differential output, 1/V^2",
+    "vos": "input offset, differential V",
+    "vn": "white input noise density, differential V/rtHz",
+    "vin_dc": "DC added to the input sine, differential V",
+}
+OPTIONAL = {"gm_pole_hz": 0.0, "vin_dc": 0.0}
+
+# An output beyond this many volts means the integration ran away.
+RUNAWAY_VOLTS = 100.0
+LEAST_STEPS_PER_PERIOD = 8
+
+
+class ModelError(Exception):
+    pass
+
+
+def log(message):
+    """Print a progress line."""
+    print(f"model_run: {message}", file=sys.stderr, flush=True)
+
+
+def check_params(params):
+    """Return a complete dict of float parameters, or raise ModelError."""
+    unknown = sorted(set(params) - set(PARAMETERS))
+    if unknown:
+        raise ModelError(f"unknown parameter {', '.join(unknown)}")
+    missing = sorted(set(PARAMETERS) - set(params) - set(OPTIONAL))
+    if missing:
+        raise ModelError(f"missing parameter {', '.join(missing)}")
+    checked = dict(OPTIONAL)
+    for name, value in params.items():
+        try:
+            checked[name] = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {name} = {value!r} is not a number")
+        if not math.isfinite(checked[name]):
+            raise ModelError(f"parameter {name} = {value!r} is not finite")
+
+    # check the values the model divides by or takes roots of
+    if checked["rs"] + checked["rin"] <= 0 or checked["rf"] <= 0:
+        raise ModelError("rs + rin and rf must be positive")
+    if checked["gm_pole_hz"] < 0 or checked["vn"] < 0:
+        raise ModelError("gm_pole_hz and vn must not be negative")
+    return checked
+
+
+def read_params(path):
+    """Return the parameters of a file of 'name = value' lines, or raise ModelError."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}")
+    params = {}
+    for number, line in enumerate(lines, 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        if not equals or not name or not value:
+            raise ModelError(f"{path}:{number}: expected 'name = value', got {line.strip()!r}")
+        if name in params:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} = {value!r} is not a number")
+    try:
+        return check_params(params)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}")
+
+
+def loaded_dc_gain_db(params):
+    """Return the model's loaded DC gain gm0 / (gout + 1 / rf) in dB."""
+    params = check_params(params)
+    return 20.0 * math.log10(params["gm0"] / (params["gout"] + 1.0 / params["rf"]))
+
+
+def timing(freq, cycles, settle, step):
+    """Return (step, steps a period, settling steps) with the step shrunk to divide the period."""
+    if not (math.isfinite(freq) and freq > 0 and math.isfinite(step) and step > 0):
+        raise ModelError("frequency and step must be positive numbers")
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError(f"cycles = {cycles} is not a whole number of at least 1")
+    if not (math.isfinite(settle) and settle >= 0):
+        raise ModelError(f"settle = {settle} must not be negative")
+    steps_per_period = max(1, round(1.0 / (freq * step)))
+    if steps_per_period < LEAST_STEPS_PER_PERIOD:
+        raise ModelError(f"step {step:g} s gives {steps_per_period} steps a period, fewer than {LEAST_STEPS_PER_PERIOD}")
+    exact = 1.0 / (freq * steps_per_period)
+    return exact, steps_per_period, math.ceil(settle / exact - 1e-9)
+
+
+def compile_model():
+    """Compile the model into the build folder unless it is up to date, and return the image."""
+    image = BUILD / "bblpf.vvp"
+    if image.exists() and image.stat().st_mtime >= SOURCE.stat().st_mtime:
+        return image
+    BUILD.mkdir(parents=True, exist_ok=True)
+    log(f"compiling {SOURCE.relative_to(ROOT)}")
+
+    # Compile under a private name and rename, so that parallel runs never load half an image.
+    handle, partial = tempfile.mkstemp(dir=BUILD, suffix=".vvp")
+    os.close(handle)
+    result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", partial, str(SOURCE)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        os.unlink(partial)
+        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    os.replace(partial, image)
+    return image
+
+
+def simulate(params, freq, amplitude, cycles, settle, step, seed, out, timeout=600):
+    """Run the model into the record file out and return the number of samples it wrote."""
+    params = check_params(params)
+    if not math.isfinite(amplitude):
+        raise ModelError(f"amplitude = {amplitude} is not a number")
+    if int(seed) != seed or not 0 <= seed < 2 ** 63:
+        raise ModelError(f"seed = {seed} is not a whole number from 0 to 2^63 - 1")
+    step, steps_per_period, settle_steps = timing(freq, cycles, settle, step)
+    image = compile_model()
+
+    # pass every value as a plusarg
+    values = dict(params, step=step, freq=freq, amplitude=amplitude, settle=settle_steps * step)
+    plusargs = [f"+{name}={value:.17g}" for name, value in values.items()]
+    plusargs += [f"+cycles={int(cycles)}", f"+seed={int(seed)}", f"+out={out}"]
+    total = settle_steps + int(cycles) * steps_per_period
+    log(f"{freq:g} Hz, {amplitude:g} V peak, {steps_per_period} steps of {step:.6g} s a period, {total} steps")
+
+    # Remove a partial record on failure, so that no one reads a cut-off run.
+    try:
+        result = subprocess.run(["vvp", "-n", str(image)] + plusargs, capture_output=True, text=True, timeout=timeout)
+        output = result.stdout + result.stderr
+        if result.returncode != 0 or DONE not in output:
+            raise ModelError(f"vvp did not finish (exit code {result.returncode}):\n{output.strip()}")
+        if "WARNING" in output or "ERROR" in output:
+            raise ModelError(f"vvp complained:\n{output.strip()}")
+    except (ModelError, subprocess.TimeoutExpired) as error:
+        Path(out).unlink(missing_ok=True)
+        if isinstance(error, subprocess.TimeoutExpired):
+            raise ModelError(f"vvp did not finish within {timeout} s")
+        raise
+    return int(cycles) * steps_per_period
+
+
+def read_output(out, expected):
+    """Return (time, vin, vout) of a record file after checking its length and range."""
+    try:
+        time, vin, vout = tone.read_record(out)
+    except tone.ToneError as error:
+        raise ModelError(str(error))
+    if len(time) != expected:
+        raise ModelError(f"{out} holds {len(time)} samples, expected {expected}")
+    if abs(vout).max() > RUNAWAY_VOLTS:
+        raise ModelError(f"the output reached {abs(vout).max():.3g} V: the integration ran away")
+    return time, vin, vout
+
+
+def run(params, freq, amplitude, cycles, settle, step, seed=1):
+    """Run the model and return (time, vin, vout) arrays over whole periods after settle."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    folder = tempfile.mkdtemp(prefix="run_", dir=BUILD)
+    try:
+        out = os.path.join(folder, "samples.txt")
+        samples = simulate(params, freq, amplitude, cycles, settle, step, seed, out)
+        return read_output(out, samples)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="file of 'name = value' lines, SI units")
+    parser.add_argument("--freq", type=float, required=True, help="input frequency, Hz")
+    parser.add_argument("--amplitude", type=float, required=True, help="input amplitude, differential V peak")
+    parser.add_argument("--cycles", type=int, required=True, help="periods to record")
+    parser.add_argument("--settle", type=float, required=True, help="time before the record, s")
+    parser.add_argument("--step", type=float, required=True, help="time step, s, shrunk to divide the period")
+    parser.add_argument("--out", required=True, help="record file of 'time vin_diff vout_diff' lines")
+    parser.add_argument("--seed", type=int, default=1, help="noise seed")
+    args = parser.parse_args(argv)
+    try:
+        params = read_params(args.params)
+        log(f"read {len(params)} parameters from {args.params}")
+        samples = simulate(params, args.freq, args.amplitude, args.cycles, args.settle, args.step, args.seed, args.out)
+        time, _, _ = read_output(args.out, samples)
+    except ModelError as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        return 1
+    log(f"wrote {len(time)} samples to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
