@@ -338,6 +338,75 @@ apart: joining them as one device with summed areas and ng fingers moved the dra
 extraction alone, because a configuration that names its own netlist also extracts to that
 netlist.
 
+Model
+-----
+
+``model/bblpf.sv`` is the filter's differential half circuit in SystemVerilog: the network (Rin,
+Rf and Cf at the corner's values, with its own capacitances to ground), the 2 pF per side of the
+1 pF differential load, the CMFB's input admittance, and the OTA as the pi two-port of its
+extracted netlist. The OTA's transconductance has one pole and is scaled by the fitted curve of
+its loaded gain against the differential output, and an input offset and a seeded white input
+noise are added at its input. The node equations are integrated with the trapezoidal rule on a
+fixed step in Icarus Verilog (5 ps at 60 MHz, 25 ps at 2 MHz).
+
+The ``model`` bench of ``signoff/bblpf.toml`` runs at each corner on that corner's netlists. It
+takes the filter's operating point, holds the OTA's pins at it and reads the half-circuit Y
+parameters at 1 kHz (conductances) and 60 MHz (capacitances and the transconductance's phase),
+reads the CMFB's input admittance and the network's Y matrix the same way, fits the swing curve to
+``ota_swing``'s nine points, and takes the offset and the noise density from ``offset`` and
+``ota_noise``. It then runs the model at 60 MHz and at 2 MHz, and compares the 60 MHz closed-loop
+gain with an AC run of the same netlists.
+
+.. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors at 60 MHz (dB)
+     - Model at 60 MHz (dB)
+     - Difference (dB)
+     - Without the CMFB term (dB)
+     - Model's loaded DC gain (dB)
+     - HD3 at 2 MHz, 0.5 Vppd (dBc)
+   * - tt
+     - -12.56
+     - -12.56
+     - 0.007
+     - 0.213
+     - 36.41
+     - -55.5
+   * - ss_cold
+     - -14.18
+     - -14.17
+     - 0.010
+     - 0.215
+     - 39.10
+     - -44.8
+   * - ss_hot
+     - -14.65
+     - -14.65
+     - 0.004
+     - 0.209
+     - 35.67
+     - -39.1
+   * - ff_hot
+     - -11.00
+     - -11.00
+     - 0.0005
+     - 0.202
+     - 34.09
+     - -51.7
+
+The CMFB's gates are worth 0.2 dB at 60 MHz, 40% of the 0.5 dB budget, so leaving them out would
+still pass but with little room. The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
+every corner, and the composite fault takes it to 21 to 25 dB.
+
+HD3 meets the stretch row only at tt. At ss_cold and ss_hot the OTA's loaded gain falls by a
+quarter to a third at the ends of the 0.5 Vppd swing, and the loop suppresses that only by its
+gain of 20 to 31. ``make linearity`` sweeps the model at tt over level and frequency and writes
+``characterization/linearity.txt``: HD3 is -84 dBc at 0.1 Vppd, -55.5 dBc at 0.5 Vppd and -52
+dBc at 0.6 Vppd at 2 MHz, and at 0.5 Vppd it rises from -59 dBc at 1 MHz to -44 dBc at 10 MHz as
+the loop gain falls. HD2 stays below -280 dBc, because the swing curve is symmetric at tt.
+
 Design failures
 ---------------
 
@@ -387,6 +456,11 @@ so its threshold and length draws moved the tail current by 9% (sigma) and two o
 seeds took the loaded UGF at ss_cold to 233 and 241 MHz. A density ratio of 16 and separate
 instances on both sides of the core cut the spread to 3.4%. This was found by an independent
 reading of the change, not by the sign-off rows, which ran without mismatch except for the offset.
+
+**Model bench read its own figures as failures.** Its first version treated every log line with
+"error" in it as a failed simulation, and so stopped at ``cm_error_mv``, and then at a singular
+matrix warning of the DC sweep's gmin stepping, which ngspice recovers from. It now looks for
+ngspice's own error lines, a non-zero exit and the count of results it expects.
 
 **Over-neutralized pair.** Dummies 0.6 times the drain unit's width, tried to move the corner,
 took the loop's phase margin from about 80 to 40 to 55 degrees at every corner (scratch run). The

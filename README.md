@@ -57,8 +57,9 @@ worst corner is named where a row holds at every corner.
 | Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 269.3 MHz | ss_cold, sample 23 | 8% |
 | Drawn OTA alone: DRC, LVS, loaded UGF | zero errors, match, at least 250 MHz | clean, match, 279.8 MHz | ss_hot | |
 | Loaded DC gain, stretch | at least 38 dB | 34.07 dB, missed | ff_hot | |
-| Model against transistors at 60 MHz | at most 0.5 dB | not built yet | | |
-| Closed-loop HD3 at 2 MHz, stretch (model) | at most -55 dBc | not built yet | | |
+| Model against transistors at 60 MHz | at most 0.5 dB | 0.010 dB | ss_cold | |
+| Loaded DC gain of the model | at least 33 dB | 34.09 dB | ff_hot | 1.09 dB |
+| Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -39.1 dBc, missed (-55.5 at tt) | ss_hot | |
 
 Before the OTA was drawn, its schematic held 300 MHz of loaded UGF and 77.4 degrees of loop phase
 margin at the worst locked corner, against the 275 MHz that was kept for the layout. The
@@ -70,11 +71,19 @@ tightest are the -3 dB corner, 15.36 MHz with fast devices, high passives, 85 C 
 26.00 MHz with slow devices, low passives, -40 C and 1.32 V, and the loop phase margin, 62.8
 degrees at the latter. `doc/design_notes.rst` gives the crossings' table.
 
+The model rows come from the `model` bench of `signoff/bblpf.toml`, which reads the extracted
+OTA's two-port and the other blocks at each corner, runs the SystemVerilog model
+(`model/bblpf.sv`) in Icarus Verilog and compares its closed-loop gain at 60 MHz with an AC run of
+the same netlists. `make linearity` sweeps the model's distortion over level and frequency at tt
+(`characterization/linearity.txt`, outside CI).
+
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints on every run. Two deliberate slips are planted by the faults checks: a start-up
+which CI prints on every run. Three deliberate slips are planted by the faults checks: a start-up
 device on the wrong node (`tests/faults/startup_wrong_node.patch`, which must fail the bias
-start-up row) and a gate of the input pair's layout on the wrong input
-(`tests/faults/pair_gate_slip.patch`, which must fail LVS).
+start-up row), an input pair built with its narrow unit on the drain side
+(`tests/faults/composite_narrow_drain.patch`, which must fail the model's loaded-gain row and the
+OTA's), and a gate of the input pair's layout on the wrong input (`tests/faults/pair_gate_slip.patch`,
+which must fail LVS).
 
 ## Layout
 
@@ -98,13 +107,15 @@ renders the picture below.
 | vocm | input | output common-mode reference, 0.8 V, gates only |
 
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
-`rcnet.spice`, and the top level `bblpf.spice`, which only joins them.
+`rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The OTA core's layout is
+drawn by `layout/ota.py`, the real-number model is `model/bblpf.sv`, and `doc/datasheet.rst` is
+the datasheet.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3
-with pytest, numpy and the klayout module, and `signoff`, the project's sign-off command, which
-brings KLayout's DRC, Magic and netgen. The last line that `signoff
+with pytest, numpy and the klayout module, Icarus Verilog 13 (`iverilog` and `vvp`), and
+`signoff`, the project's sign-off command, which brings KLayout's DRC, Magic and netgen. The last line that `signoff
 run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list. `make characterize` also needs matplotlib, which
 the target installs with pip.
