@@ -6,7 +6,7 @@ BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract linearity
+.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract uniform plots linearity
 
 all: build
 
@@ -41,6 +41,15 @@ linearity: extract
 characterize:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) characterization/characterize.py
+
+# the uniform device of equal gm and gds to the input pair's composite, at the bench's operating point
+uniform: extract
+	$(PYTHON) characterization/uniform_equivalent.py
+
+# the datasheet's curves from the filter's benches, which need matplotlib
+plots: extract
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py
 
 # draw the OTA core from the kit's PCells, then measure LU.b and the wide-metal spacing on it
 layout:

@@ -20,7 +20,7 @@ the PMOS at V_SD = 0.4 V. The full table is in ``characterization/results.txt`` 
 are in ``doc/figures/characterization_*.png``.
 
 In this kit the composite and its uniform equivalent are never DC-equivalent within 10% below
-0.5 um. At equal gate voltage the composite carries 23% to 87% less current, because each short
+0.5 um. At equal gate voltage the composite carries 16% to 88% less current, because each short
 unit has the halo implant's higher threshold, which breaks condition (iii) of the equivalence in
 "Low Output Conductance Composite MOSFET's for High Frequency Analog Design" (DC characteristics).
 The gds of the two also part by more than 10% at every length for m of 2 or more, but in the

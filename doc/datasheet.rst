@@ -1,0 +1,297 @@
+Baseband low-pass filter
+========================
+
+The filter is a fully differential, first-order active-RC low-pass stage with a gain of -2
+(6.02 dB) and a 20 MHz corner, for the receive chain of a low-power radio in IHP SG13G2. One
+single-stage OTA does the work without a cascode. Its input pair and its PMOS loads are
+trapezoidal T_m composite transistors, a narrow source-side unit in series with a wide drain-side
+unit, which give the output conductance of a long device while leaving the swing of a short one.
+A beta-multiplier whose core replicates the input pair biases the OTA, so that the pair's gm follows
+the network's resistors, and a differential-difference pair holds the output common mode at vocm.
+
+Unless a figure says otherwise, it comes from ``signoff run signoff/bblpf.toml`` with the OTA core
+extracted from its layout (capacitance only) and the bias, CMFB and network from their schematics.
+The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives), ss_hot (1.14 V, 85 C,
+high passives) and ff_hot (1.32 V, 85 C, low passives).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.14 to 1.32 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - vinp, vinn
+     - input
+     - differential input, 0.9 V common mode, 18 kOhm per side
+   * - voutp, voutn
+     - output
+     - differential output, gain -2, 0.5 Vppd, 1 pF between the outputs
+   * - vocm
+     - input
+     - output common-mode reference, 0.8 V, drives gates only
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.14 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input common mode
+     - 0.9 V
+   * - Output common mode (vocm)
+     - 0.8 V
+   * - Output swing
+     - 0.5 Vppd (0.675 to 0.925 V on each output)
+   * - Load
+     - 1 pF between the outputs
+   * - Supply current
+     - 2.05 mA at 1.2 V, 27 C, tt
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Corner
+     - Source
+   * - Passband gain at 2 MHz, 0.5 Vppd out
+     - 5.0 to 6.8 dB (5.52 to 6.52 dB at tt)
+     - 5.95 to 6.20 dB (6.08 dB at tt)
+     - ff_hot, ss_cold
+     - extracted OTA, ``filter_tran``
+   * - -3 dB corner
+     - 15 to 27 MHz (18 to 22 MHz at tt)
+     - 17.27 to 21.10 MHz (20.35 MHz at tt)
+     - ss_hot, ff_hot
+     - extracted OTA, ``filter_ac``
+   * - OTA loaded DC gain
+     - at least 33 dB
+     - 34.07 dB
+     - ff_hot
+     - extracted OTA, ``ota_loop``
+   * - OTA loaded DC gain at 1.14 V, 85 C, every process
+     - at least 33 dB
+     - 33.37 dB
+     - ff, low passives
+     - extracted OTA, ``signoff/range.toml``
+   * - OTA loaded unity-gain frequency
+     - at least 250 MHz
+     - 279.8 MHz
+     - ss_hot
+     - extracted OTA, ``ota_loop``
+   * - Loop phase margin
+     - at least 60 deg
+     - 68.7 deg
+     - ss_cold
+     - extracted OTA, ``ota_loop``
+   * - Least OTA gain across 0.5 Vppd
+     - at least 28 dB
+     - 32.41 dB (30.44 dB at 1.14 V, 85 C, fs)
+     - ss_hot
+     - extracted OTA, ``ota_swing``
+   * - OTA input noise at 1 MHz, resistors excluded
+     - at most 12 nV/rtHz
+     - 5.02 nV/rtHz
+     - ss_hot
+     - extracted OTA, ``ota_noise``
+   * - Input offset sigma, 30 seeds at tt
+     - at most 4 mV
+     - 2.25 mV
+     - tt
+     - extracted OTA, ``offset``
+   * - Common-mode loop phase margin
+     - at least 60 deg
+     - 74.0 deg
+     - ss_cold
+     - extracted OTA, ``cm_loop``
+   * - Bias and common-mode settling after 1 us and 20 us ramps
+     - at most 2 us
+     - 0.016 us
+     - ss_hot, 1 us ramp
+     - extracted OTA, ``startup``
+   * - Supply current at 1.2 V, 27 C
+     - at most 2.5 mA
+     - 2.05 mA
+     - tt
+     - extracted OTA, ``supply``
+   * - Closed-loop HD3 at 2 MHz, 0.5 Vppd (stretch)
+     - at most -55 dBc
+     - -39.1 dBc, missed (-55.5 dBc at tt)
+     - ss_hot
+     - model, ``model``
+   * - Model against transistors at 60 MHz
+     - at most 0.5 dB
+     - 0.010 dB
+     - ss_cold
+     - model and extracted OTA, ``model``
+
+The stretch row of 38 dB of loaded gain is missed (34.07 dB at ff_hot). The input offset comes
+from the extracted OTA, in which the merged fingers of each device share one mismatch draw, as
+the schematic's single instances do.
+
+Curves
+------
+
+.. figure:: figures/datasheet_response.png
+   :width: 600
+
+   Closed-loop response at the four corners (``make plots``, extracted OTA).
+
+.. figure:: figures/datasheet_swing.png
+   :width: 600
+
+   OTA loaded gain across the 0.5 Vppd output swing, from the closed-loop DC sweep of
+   ``ota_swing`` (``make plots``, extracted OTA).
+
+.. figure:: figures/datasheet_noise.png
+   :width: 600
+
+   OTA input-referred noise, network resistors excluded, divided by the noise gain as in
+   ``ota_noise`` (``make plots``, extracted OTA).
+
+.. figure:: figures/datasheet_startup.png
+   :width: 600
+
+   Tail current and output common mode after a 1 us supply ramp (``make plots``, extracted OTA).
+
+The network's resistors dominate the filter's own noise. By hand, with Rin = 18 kOhm and
+Rf = 38 kOhm at 300 K, they give sqrt(8 k T (Rin + Rin^2 / Rf)) = 29.6 nV/rtHz at the
+differential input, against about 7 nV/rtHz from the OTA referred the same way (its 4.4 nV/rtHz
+at tt times the noise gain of about 3, divided by the signal gain of 2). This figure is a hand
+calculation and no bench prints it.
+
+Distortion, from the real-number model at tt (``make linearity``, noise off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Output
+     - HD3
+   * - 2 MHz
+     - 0.1 / 0.3 / 0.5 / 0.6 Vppd
+     - -84.1 / -64.8 / -55.5 / -52.0 dBc
+   * - 1 / 2 / 5 / 10 MHz
+     - 0.5 Vppd
+     - -59.1 / -55.5 / -47.6 / -44.3 dBc
+
+Composite transistors
+---------------------
+
+A T_m composite of a source unit (W_u, L_u) and a drain unit (m W_u, L_u) is equivalent at DC to
+a uniform device of W_eq = m W_u and L_eq = (1 + m) L_u when the two units share one threshold,
+following "Low Output Conductance Composite MOSFET's for High Frequency Analog Design" (DC
+characteristics). ``make characterize`` compares them at 0.65 mA, tt, 27 C, for L_u of 0.13 to
+0.5 um and m of 1 to 12 (``characterization/results.txt``).
+
+**Equivalence at short length.** In this kit the equivalence breaks down over the whole range
+characterized. The halo implants give each short unit a higher threshold than the long uniform
+device, so at equal gate voltage the NMOS composite carries 37% to 88% less current than its
+uniform equivalent, and the PMOS composite 16% to 55% less. Their gds part by more than 10% at
+every L_u up to 0.5 um for m of 2 or more, and for the NMOS at m = 1 too; only the PMOS at m = 1
+stays within 10% above 0.175 um. The parting favours the composite: the long uniform NMOS has a
+drain-modulated halo barrier of its own and reaches a gm/gds of only 18 to 47, where the NMOS
+composite reaches 25 to 142.
+
+**Cost in speed.** The composite's transit time follows eqn. (5) of the same paper (Transit time)
+in shape but runs above it, because the drain unit is no ideal long device and the measured gate
+capacitance holds overlap and fringe charge. The input pair as built (L_u = 0.15 um, m = 12) takes
+11.0 tau_u against 4.75 tau_u from eqn. (5), where tau_u is the source unit's own transit time, and
+a uniform device of L_eq = 13 L_u would take about (1 + m)^2 = 169 tau_u (``make uniform``). At
+L_u = 0.3 um and m = 12 the characterization gives 7.15 tau_u against 4.75 for the composite and
+143 tau_u for the uniform device (``make characterize``).
+
+**Against a uniform device of equal gm and gds.** ``make uniform`` biases one side of the input
+pair at its tt operating point (0.75 mA, source at 0.353 V, drain at 0.805 V) and searches for
+uniform NMOS devices with the same gm and gds at the same source and drain voltages
+(``characterization/uniform_equivalent.txt``). Such a device exists at the same current only at a
+length of 83 um, beyond the 10 um device whose threshold the kit's process specification quotes,
+so it rests on the model's extrapolation, which was not checked. Up to 10 um no uniform device
+reaches the composite's gm/gds at any current.
+
+.. list-table:: One side of the input pair against uniform NMOS (``make uniform``, tt, 27 C)
+   :header-rows: 1
+
+   * - Device
+     - W x L (um)
+     - Current (mA)
+     - gm/gds
+     - Gate area (um2)
+     - fT
+     - V_DS needed (V)
+   * - Composite
+     - 132 + 1584 x 0.15
+     - 0.75
+     - 96
+     - 257
+     - 1.33 GHz
+     - 0.204
+   * - Uniform, equal gm and gds
+     - 37,004 x 83
+     - 0.75
+     - 96
+     - 3.1 million
+     - 106 kHz
+     - 0.159
+   * - Uniform, equal gm, L of 10 um
+     - 4,533 x 10
+     - 0.75
+     - 53
+     - 45,000
+     - 7.3 MHz
+     - 0.145
+   * - Uniform, equal gm and gds, any current
+     - 17,658 x 104
+     - 1.35
+     - 96
+     - 1.8 million
+     - 140 kHz
+     - 0.247
+
+The composite does the uniform device's work in 1/12,000 of its gate area and at 12,600 times its
+fT. It costs swing: it needs 0.204 V of V_DS against 0.159 V for the uniform device of equal gm
+and gds at the same current, and at tt the 0.675 V output extreme leaves the pair 0.32 V. V_DS
+needed is the least V_DS at the operating gate voltage at which gds stays within twice its
+operating value.
+
+Layout
+------
+
+The OTA core is 120.0 um x 107.9 um (12,952 um2), drawn by ``layout/ota.py`` from the kit's
+PCells: the tail, the input pair in two common-centroid rows, the neutralizing dummies, and eight
+rows of interdigitated loads in an N-well. ``signoff run signoff/ota.toml`` finds no DRC error,
+matches LVS and extracts 2,643 fF of wiring. The bias, the CMFB and the network are not drawn yet.
+
+.. figure:: figures/ota_layout.png
+   :width: 500
+
+   OTA core (``make layout-png``).
+
+Model
+-----
+
+``model/bblpf.sv`` is a SystemVerilog real-number model of the filter's differential half circuit
+for Icarus Verilog 13. It takes the OTA as the pi two-port of its extracted netlist at each corner
+(transconductance with one pole, input, output and feedback admittances), the network's and the
+CMFB's admittances, the 1 pF load, the OTA's gain against output swing, its offset and its input
+noise, all from block benches at the same corner (``scripts/model_bench.py``). Its closed-loop
+gain at 60 MHz lies within 0.010 dB of the transistors' at every corner.
