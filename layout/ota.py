@@ -1,14 +1,22 @@
 # OTA core layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [str(KIT), str(KIT / 'pycell4klayout-api/source/python')]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# Give the PCell library a temporary folder of its own: it writes and deletes fixed file names
+# there, so two builds at once would collide.
+tempfile.tempdir = tempfile.mkdtemp(prefix='ota_pcells_')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402, F401, registers SG13_dev
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / 'build/gds/ota.gds'
