@@ -137,9 +137,11 @@ make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone, which also installs the packages, took 83 s on an 8-core machine.
+`bash .ci/run` on a clean clone, which also installs the packages, took 176 s on an 8-core machine,
+and every configuration gave `SIGNOFF PASS`.
 
-`make crossings` runs the range's crossing points and `make characterize` the composite-transistor
-characterization, both outside CI, and
+Outside CI, `make crossings` runs the range's crossing points, `make characterize` the
+composite-transistor characterization, `make uniform` the comparison with a uniform device of equal
+gm and gds, `make linearity` the model's distortion sweep and `make plots` the datasheet's curves.
 `doc/design_notes.rst` and `doc/design_review.rst` record the design decisions and the review of
 the plan.
