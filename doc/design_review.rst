@@ -9,11 +9,11 @@ diode in the CMFB, the bias and network as built, one operating-point window for
 and an independent reading of those changes added the rows V1 to V4. A review of the first cut
 over the whole specified range added W1 to W5, and an independent reading of the changes that mend
 W1 (shorter pair units, the load density, the dummies moved onto the inputs and a bias core that
-replicates the pair) added X1 and X2. The plan of the OTA's layout added W6 and W7, and the plan of
-the real-number model W8 and W9. That reading also ran 180 start-up runs over the range,
+replicates the pair) added X1 and X2. That reading also ran 180 start-up runs over the range,
 opened the core's loop at eight corners, and checked the dummies' headroom, the loop margins over
-60 points and the offset over 200 seeds, and found no fault there. The last column names the bench, test or run that
-covers each row, or the part that will cover it once it is built.
+60 points and the offset over 200 seeds, and found no fault there. The reading of the plans for
+the OTA's layout and the real-number model added W6 to W9. The last column names the bench, test
+or run that covers each row.
 
 .. list-table::
    :header-rows: 1
