@@ -64,9 +64,10 @@ for the same L_eq.
 Offset sigma over 30 fixed seeds is 1.0 mV for an NMOS composite pair at m = 4 or 8, against
 0.14 to 0.28 mV for the uniform pair. The small source-side unit sets it, as expected.
 
-**Choice.** The loads use L_u = 0.3 um. Load units of 0.2 um, tried in a scratch run with the
-same current density per square, lost about 1 dB of loaded gain and of swing gain at 1.14 V and
-85 C for 9% more UGF, because their gds rose faster than the headroom they freed. The load's
+**Choice.** The loads use L_u = 0.3 um. Load units of 0.2 um with m = 6 and 26 slices a half,
+tried in a scratch run, lost about 1 dB of loaded gain and of swing gain at 1.14 V and 85 C
+against 0.3 um units with 39 slices, for 9% more UGF, because their gds rose faster than the
+headroom they freed. The load's
 threshold does not matter for its headroom, which its current density sets. The first cut also used L_u = 0.3 um for the pair, which met every row at the four
 corners but left the drain unit in triode at the 0.675 V output at 1.14 V and 85 C (see Range
 below). The pair now uses L_u = 0.15 um. Its drain unit's threshold in the filter is about 0.1 V
