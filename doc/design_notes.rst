@@ -144,8 +144,8 @@ attempts, each a set of scratch runs at 25 points of the range:
 
 1. The levers of an earlier scratch study, without its silicided bias resistor, which the
    specification's device list does not include: pair L_u 0.15 um and m 16, load density two
-   thirds, load m 6, and a network 1.5 times heavier. Both gain rows held at every process corner
-   at 1.14 V and 85 C (least 33.8 and 29.4 dB), but the loaded UGF fell to 222 MHz at ss_cold. The
+   thirds, load m 6, and a network 1.5 times heavier. Both gain rows held at tt, ss, ff and fs
+   at 1.14 V and 85 C with low passives (least 33.8 and 29.4 dB), but the loaded UGF fell to 222 MHz at ss_cold. The
    bias held gm times R for its own 1 um devices, and the pair's gm at ss_cold was 21% below tt.
 2. The bias core as a replica of the pair, and the dummies flipped onto the inputs. ss_cold came
    to 250 MHz and ss_hot to 260 MHz. A core of wide long devices in weak inversion, tried first,
