@@ -140,13 +140,14 @@ both gain rows at every process corner but ss with high passives (31.7 to 32.7 d
 and 25.5 to 28.2 dB across the swing), because both drain units left saturation at the swing's
 ends. The tail current there rose to 1.94 mA, and the loads had about 0.23 V of V_SD at the
 0.925 V output against the 0.27 V that their composite needs at that density. The mend took three
-attempts, each a set of scratch runs at 25 points of the range:
+attempts, each checked in scratch runs at up to 25 points of the range:
 
 1. The levers of an earlier scratch study, without its silicided bias resistor, which the
    specification's device list does not include: pair L_u 0.15 um and m 16, load density two
    thirds, load m 6, and a network 1.5 times heavier. Both gain rows held at tt, ss, ff and fs
-   at 1.14 V and 85 C with low passives (least 33.8 and 29.4 dB), but the loaded UGF fell to 222 MHz at ss_cold. The
-   bias held gm times R for its own 1 um devices, and the pair's gm at ss_cold was 21% below tt.
+   at 1.14 V and 85 C with low passives (least 33.8 and 29.4 dB), but the loaded UGF fell to
+   222 MHz at ss_cold. The bias held gm times R for its own 1 um devices, and the pair's gm at
+   ss_cold was 21% below tt.
 2. The bias core as a replica of the pair, and the dummies flipped onto the inputs. ss_cold came
    to 250 MHz and ss_hot to 260 MHz. A core of wide long devices in weak inversion, tried first,
    hardly changed the spread of the tail current (ss_cold 0.62 of tt against 0.60). With the tail
