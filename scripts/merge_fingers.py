@@ -10,7 +10,7 @@ from pathlib import Path
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SIZES = ("w", "ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -92,7 +92,7 @@ def merge(text):
             areas = [number(params.get(name, "0")) for name in ("ad", "as", "pd", "ps")]
             if swapped:
                 areas = [areas[1], areas[0], areas[3], areas[2]]
-            extra = tuple((key, value) for key, value in params.items() if key not in SUMMED + ("l", "ng", "m"))
+            extra = tuple((key, value) for key, value in params.items() if key not in SIZES + ("l", "ng", "m"))
 
             # merge only fingers of equal junctions: the model's junction capacitance is not linear in them
             key = (model, drain, gate, source, bulk, round(width * 1e12), round(length * 1e12), fingers,

@@ -182,13 +182,12 @@ def network(header, netlist, point, folder):
 def transistor_gain(header, netlist, folder):
     """Closed-loop gain of the whole filter at 2 MHz and 60 MHz, input pins to outputs."""
     text = bench_deck("filter_ac", header, netlist)
-    text = text[:text.index(".control")] + "\n".join([
-        ".control", "set num_threads=1", "op",
-        "ac lin 1 2meg 2meg", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
-        "let real_part = real(response)", "let imag_part = imag(response)", 'echo result gain 2e+06 $&real_part $&imag_part',
-        f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
-        "let real_part = real(response)", "let imag_part = imag(response)",
-        f'echo result gain {HIGH_HZ:g} $&real_part $&imag_part', ".endc", ".end", ""])
+    lines = [".control", "set num_threads=1", "op"]
+    for frequency in (2e6, HIGH_HZ):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
+                  "let real_part = real(response)", "let imag_part = imag(response)",
+                  f"echo result gain {frequency:g} $&real_part $&imag_part"]
+    text = text[:text.index(".control")] + "\n".join(lines + [".endc", ".end", ""])
     found = results(run_deck("transistors", text, folder), 2)
     return {frequency: value for (_, frequency), value in found.items()}
 
@@ -244,7 +243,7 @@ def gm_pole(gm_low, gm_high, frequency):
     return frequency / math.tan(lag)
 
 
-def model_parameters(ota, cmfb, net, point, vos, vn):
+def model_parameters(ota, cmfb, net, vos, vn):
     low = pi_model(ota["y11"][LOW_HZ], ota["y12"][LOW_HZ], ota["y21"][LOW_HZ], ota["y22"][LOW_HZ], LOW_HZ)
     high = pi_model(ota["y11"][HIGH_HZ], ota["y12"][HIGH_HZ], ota["y21"][HIGH_HZ], ota["y22"][HIGH_HZ], HIGH_HZ)
     omega = 2 * math.pi * HIGH_HZ
@@ -324,7 +323,7 @@ def main():
         reference = transistor_gain(header, netlist, folder)
         a1, a2, _ = fit_swing(swing_points(header, netlist, folder))
         vos, vn = offset_and_noise(header, netlist, folder)
-        params = model_parameters(ota, cmfb, net, point, vos, vn)
+        params = model_parameters(ota, cmfb, net, vos, vn)
         params.update(a1=a1, a2=a2)
         (folder / "model.params").write_text("".join(f"{name} = {float(value)!r}\n" for name, value in params.items()))
         print(f"model bench: parameters in {folder / 'model.params'}")
