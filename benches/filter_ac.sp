@@ -1,5 +1,6 @@
 Filter frequency response
 .include ../cells/bblpf.spice
+.include lib/code.inc
 .param vdiff=0
 
 vsupply vdd 0 dc {vdd}
@@ -10,7 +11,7 @@ rsource_p in_p vinp 100
 rsource_n in_n vinn 100
 vref_cm ref_cm 0 dc 0.8
 rref_cm ref_cm vocm 1k
-xdut vdd 0 vinp vinn voutp voutn vocm bblpf
+xdut vdd 0 vinp vinn voutp voutn vocm code5 code4 code3 code2 code1 code0 bblpf
 cload voutp voutn 1p
 
 .control

@@ -1,5 +1,6 @@
 OTA in the closed loop
 .include ../cells/bblpf.spice
+.include lib/code.inc
 .include lib/filter_probed.inc
 .include lib/stimulus.inc
 vsupply vdd 0 dc {vdd}

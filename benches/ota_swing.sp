@@ -1,5 +1,6 @@
 OTA gain across the output swing
 .include ../cells/bblpf.spice
+.include lib/code.inc
 .include lib/filter_probed.inc
 .param vos_series=0
 

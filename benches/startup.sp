@@ -1,5 +1,6 @@
 Bias and common-mode start-up
 .include ../cells/bblpf.spice
+.include lib/code.inc
 .include lib/filter_probed.inc
 .param vos_series=0 tramp=1u
 

@@ -1,5 +1,6 @@
 Idle supply current
 .include ../cells/bblpf.spice
+.include lib/code.inc
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vin_cm in_cm 0 dc 0.9
@@ -7,7 +8,7 @@ rsource_p in_cm vinp 100
 rsource_n in_cm vinn 100
 vref_cm ref_cm 0 dc 0.8
 rref_cm ref_cm vocm 1k
-xdut vdd 0 vinp vinn voutp voutn vocm bblpf
+xdut vdd 0 vinp vinn voutp voutn vocm code5 code4 code3 code2 code1 code0 bblpf
 cload voutp voutn 1p
 
 .tran 2n 8u

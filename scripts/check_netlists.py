@@ -22,7 +22,8 @@ def main():
 
     # instantiate the top level once so that every subcircuit is expanded
     lines += ["vsupply vdd 0 1.2", "vin_p vinp 0 0.9", "vin_n vinn 0 0.9", "vref vocm 0 0.8",
-              "xdut vdd 0 vinp vinn voutp voutn vocm bblpf", ".control", "set num_threads=1", "op",
+              "vcode code 0 1.2", "rcode code code_pin 1k",
+              "xdut vdd 0 vinp vinn voutp voutn vocm code_pin 0 code_pin 0 code_pin 0 bblpf", ".control", "set num_threads=1", "op",
               "print v(voutp) v(voutn)", ".endc", ".end"]
     deck = folder / "check.sp"
     deck.write_text("\n".join(lines) + "\n")

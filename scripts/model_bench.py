@@ -163,7 +163,8 @@ def network(header, netlist, point, folder):
     """Half-circuit Y matrix of the input and feedback network over its input, vx and output nodes."""
     nodes = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("outp", "outn")}
     pins = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("voutp", "voutn")}
-    lines = ["vsupply vdd 0 dc {vdd}", "xnet net_vinp net_vinn net_vxp net_vxn net_voutp net_voutn 0 rcnet"]
+    lines = ["vsupply vdd 0 dc {vdd}", f".include {ROOT}/benches/lib/code.inc",
+             "xnet net_vinp net_vinn net_vxp net_vxn net_voutp net_voutn vdd 0 code5 code4 code3 code2 code1 code0 rcnet"]
     for node, (positive, negative) in pins.items():
         for pin, level in ((positive, nodes[node][0]), (negative, nodes[node][1])):
             lines.append(f"vdrive_{pin} drive_{pin} 0 dc {point[level]}")

@@ -6,7 +6,7 @@
 xbias vdd 0 vbn vbp bias
 xota vdd ota_vss ota_inp vxp ota_outp ota_outn vbn vbp ota_vcmfb ota
 xcmfb vdd 0 voutp voutn vocm vbn cmfb_vcmfb cmfb
-xnet vinp vinn vxp vxn voutp voutn 0 rcnet
+xnet vinp vinn vxp vxn voutp voutn vdd 0 code5 code4 code3 code2 code1 code0 rcnet
 
 * tail current sense
 vtail ota_vss 0 dc 0
