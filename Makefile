@@ -1,7 +1,7 @@
 # Baseband low-pass filter
 
 CONFIG := signoff/bblpf.toml
-CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/ota.toml
+CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/extremes.toml signoff/ota.toml
 BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
@@ -18,9 +18,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the project's tests, then the open items
@@ -28,9 +28,9 @@ ci: build extract test
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
-# the range's crossings, outside CI
+# the range's crossings, outside CI, at most five points a configuration
 crossings: extract
-	signoff run characterization/crossings.toml
+	for config in characterization/crossings_*.toml; do signoff run $$config || exit 1; done
 
 # the model's distortion over level and frequency at tt, outside CI
 linearity: extract

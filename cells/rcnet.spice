@@ -26,9 +26,11 @@ xrf_p8 rf_p7 voutp vss rppd w=1u l=18.22u b=0 ; 4.75 kOhm segment
 * easily than vxp tolerates. Each switch sits between its branch and vxp, where the voltage barely
 * moves, so its on-resistance does not follow the signal. Its gate is at vss when on, which gives
 * the same V_SG at every code. Switches are 1.5 um of width a unit, 5 kOhm at ss, -40 C, 1.32 V
-* with vxp at 0.8 V, so every branch keeps a time constant of 18 ps or less. A small NMOS on
-* the same gate holds an open branch at vss. Left floating, the branch node made the operating
-* point fail in some mismatch samples, and in silicon it would drift with leakage.
+* with vxp at 0.8 V, so every branch keeps a time constant of 18 ps or less.
+* A weak NMOS on the same gate holds an open branch at vss. Left floating, the branch node made
+* the operating point fail in some mismatch samples, and in silicon it would drift with leakage.
+* A keeper of minimum length grounds the open branches' MIM at the loop's crossover and cost 1.5%
+* of the loaded UGF, so it is long.
 xcf_p vxp voutp cap_cmim w=1.5u l=1.5u m=14 ; fixed 51 fF, 0.34 times the untrimmed 0.15 pF, so the fast, hot, high-passive point reaches 20 MHz near code 9
 xcb_p0 bank_p0 voutp cap_cmim w=1.5u l=1.5u m=1 ; bit 0, one unit moves the corner by 1.5% or less
 xcb_p1 bank_p1 voutp cap_cmim w=1.5u l=1.5u m=2 ; bit 1
@@ -42,12 +44,12 @@ xsw_p2 bank_p2 gate_p2 vxp vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; four units in 3 
 xsw_p3 bank_p3 gate_p3 vxp vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; eight units
 xsw_p4 bank_p4 gate_p4 vxp vdd sg13_lv_pmos w=24u l=0.13u ng=8 ; sixteen units
 xsw_p5 bank_p5 gate_p5 vxp vdd sg13_lv_pmos w=48u l=0.13u ng=16 ; thirty-two units
-xkeep_p0 bank_p0 gate_p0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds an open branch at vss, so no node floats
-xkeep_p1 bank_p1 gate_p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xkeep_p0
-xkeep_p2 bank_p2 gate_p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xkeep_p0
-xkeep_p3 bank_p3 gate_p3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xkeep_p0
-xkeep_p4 bank_p4 gate_p4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xkeep_p0
-xkeep_p5 bank_p5 gate_p5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xkeep_p0
+xkeep_p0 bank_p0 gate_p0 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; weak, so an open branch floats above a few MHz
+xkeep_p1 bank_p1 gate_p1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; as xkeep_p0
+xkeep_p2 bank_p2 gate_p2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; as xkeep_p0
+xkeep_p3 bank_p3 gate_p3 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; as xkeep_p0
+xkeep_p4 bank_p4 gate_p4 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; as xkeep_p0
+xkeep_p5 bank_p5 gate_p5 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; as xkeep_p0
 
 * Input resistor, n half
 xrin_n1 vinn rin_n1 vss rppd w=1u l=17.24u b=0 ; 4.5 kOhm segment, four in series give Rin = 18 kOhm
@@ -79,12 +81,12 @@ xsw_n2 bank_n2 gate_n2 vxn vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; matches xsw_p2
 xsw_n3 bank_n3 gate_n3 vxn vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; matches xsw_p3
 xsw_n4 bank_n4 gate_n4 vxn vdd sg13_lv_pmos w=24u l=0.13u ng=8 ; matches xsw_p4
 xsw_n5 bank_n5 gate_n5 vxn vdd sg13_lv_pmos w=48u l=0.13u ng=16 ; matches xsw_p5
-xkeep_n0 bank_n0 gate_n0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p0
-xkeep_n1 bank_n1 gate_n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p1
-xkeep_n2 bank_n2 gate_n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p2
-xkeep_n3 bank_n3 gate_n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p3
-xkeep_n4 bank_n4 gate_n4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p4
-xkeep_n5 bank_n5 gate_n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches xkeep_p5
+xkeep_n0 bank_n0 gate_n0 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p0
+xkeep_n1 bank_n1 gate_n1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p1
+xkeep_n2 bank_n2 gate_n2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p2
+xkeep_n3 bank_n3 gate_n3 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p3
+xkeep_n4 bank_n4 gate_n4 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p4
+xkeep_n5 bank_n5 gate_n5 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 ; matches xkeep_p5
 
 * Switch drivers
 * One inverter per bit and half, so a code pin sees only two small gates and each half's switches
