@@ -411,6 +411,138 @@ gain of 20 to 31. ``make linearity`` sweeps the model at tt over level and frequ
 dBc at 0.6 Vppd at 2 MHz, and at 0.5 Vppd it rises from -59 dBc at 1 MHz to -44 dBc at 10 MHz as
 the loop gain falls. HD2 stays below -280 dBc, because the swing curve is symmetric at tt.
 
+Corner bank
+-----------
+
+Each half's feedback capacitor is a bank of 1.5 um x 1.5 um MIM units (3.6 fF each at typical
+capacitance): 14 fixed units and six binary-weighted branches of 1 to 32 units, so the MIM spans
+51 fF (0.34 times the single 0.15 pF MIM that the bank replaced) at code 0 to 278 fF (1.85 times)
+at code 63. Every branch is made of units with m, so the binary ratio holds with the units'
+perimeter capacitance included. A PMOS switch of 1.5 um of width a unit (fingers of 3 um or less,
+L = 0.13 um) joins each branch to the virtual ground. At ss, -40 C and 1.32 V, with the virtual
+ground at 0.8 V, one um of switch has 7.5 kOhm (4.8 kOhm at tt, from a scratch deck of one switch
+at 1 mV of V_DS), which keeps each branch's time constant at 18 ps or less. One inverter per bit and half drives the switch gates from the code
+pins. A weak NMOS keeper (0.15 um x 5 um) on the same gate holds an open branch at vss.
+
+The default code, which every bench sets unless it trims, is 28. It is the code that the trim
+search picks at tt, so an untrimmed filter sits at 20.0 MHz at typical. Its 42 units (152 fF)
+replace the former 150 fF MIM, so every locked row holds as before (the table in the README).
+
+The corner does not follow the MIM in proportion. Near 0.15 pF d ln f / d ln C is 0.50 at tt, as
+the plan's review expected, but towards code 0 it falls to about 0.3, because the pair's residual
+Cgd, the rppd bodies and the wiring stay across Rf whatever the code, and the loop gain crosses
+unity close to the corner. The range was sized from simulated corners at the two
+passives-against-transistors crossings, in three attempts (``signoff sim`` on a scratch
+configuration holding those points, OTA extracted, network schematic):
+
+1. Units of 1.4 um (3.16 fF) and 26 fixed units (82 fF, 0.55 times). Fast devices with high
+   passives at 85 C and 1.14 V reached 20.006 MHz at code 0, so that point had no margin. The
+   slow, cold, low-passive point at 1.32 V reached 20 MHz near code 48.
+2. Units of 1.5 um (3.6 fF) and 18 fixed units (65 fF, 0.43 times). The fast point gave 21.2 MHz
+   at code 0 and the slow point 16.9 MHz at code 63, a margin of 6% at one end and 15% at the other.
+3. 14 fixed units (51 fF, 0.34 times), kept. The fast point gives 22.2 MHz at code 0 and the slow
+   point 17.7 MHz at code 63, and the trim picks codes 8 and 52 there.
+
+The largest step between adjacent codes is 1.2% to 1.3% of the corner at every point (the major
+carry 31 to 32 included, since every branch is whole units), well inside the 3% row. The loop's
+phase margin falls as the code falls, because a small Cf no longer cancels the pole of Rf || Rin
+with the virtual ground's capacitance.
+
+.. list-table:: Bank at the four corners (``signoff sim signoff/bblpf.toml ota_loop`` and ``filter_ac`` with ``--at code=0,63``, OTA extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Corner at code 0 (MHz)
+     - Corner at code 63 (MHz)
+     - Phase margin at code 0 (deg)
+     - Phase margin at code 63 (deg)
+   * - tt
+     - 26.49
+     - 13.00
+     - 53.9
+     - 88.5
+   * - ss_cold
+     - 25.12
+     - 12.17
+     - 46.7
+     - 84.4
+   * - ss_hot
+     - 23.34
+     - 10.76
+     - 55.4
+     - 90.6
+   * - ff_hot
+     - 27.62
+     - 13.97
+     - 60.8
+     - 92.4
+
+Code 0 alone leaves the phase margin below 60 degrees, at three of the four corners, so the phase
+margin is held at the code that the trim picks, where it is 65.8 degrees or more at every point.
+
+``bank_trim`` is a command bench. At each corner it runs ``filter_ac`` at the codes of a binary
+search for the code nearest 20 MHz (six or seven runs), then at that code's neighbours, and
+``ota_loop`` at that code. It reads every run's code back from the pins and its temperature from
+ngspice's log. At a 27 C corner it also holds the trimmed code at -40 and 85 C.
+
+.. list-table:: Trim search (``signoff run`` of ``signoff/bblpf.toml``, ``signoff/range.toml`` and ``signoff/extremes.toml``, OTA extracted)
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - Tuned corner (MHz)
+     - Phase margin (deg)
+     - Step (%)
+   * - tt
+     - 28
+     - 20.00
+     - 73.2
+     - 1.21
+   * - ss_cold_mismatch (ss, -40 C, 1.14 V, high passives)
+     - 25
+     - 19.93
+     - 66.4
+     - 1.17
+   * - fast devices, high passives, 85 C, 1.14 V
+     - 8
+     - 19.99
+     - 70.2
+     - 1.29
+   * - slow devices, low passives, -40 C, 1.32 V
+     - 52
+     - 20.02
+     - 74.8
+     - 1.10
+   * - tt, 1.14 V, 85 C, low passives
+     - 34
+     - 19.91
+     - 78.1
+     - 1.12
+   * - ss, 1.14 V, 85 C, low passives
+     - 39
+     - 20.02
+     - 76.4
+     - 1.10
+   * - ff, 1.14 V, 85 C, low passives
+     - 29
+     - 20.11
+     - 78.9
+     - 1.16
+   * - sf, 1.14 V, 85 C, low passives
+     - 37
+     - 19.91
+     - 77.5
+     - 1.12
+   * - fs, 1.14 V, 85 C, low passives
+     - 31
+     - 20.11
+     - 78.1
+     - 1.15
+
+A code trimmed at 27 C does not hold the corner over temperature. At tt, code 28 gives 21.26 MHz
+at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%), mostly from the rppd's 170 ppm/K and the OTA's
+gm. An application that needs the corner within 3% over temperature must trim again.
+
 Design failures
 ---------------
 
@@ -470,3 +602,19 @@ ngspice's own error lines, a non-zero exit and the count of results it expects.
 took the loop's phase margin from about 80 to 40 to 55 degrees at every corner (scratch run). The
 excess cancellation puts a positive-feedback capacitance across each half. The dummies stay at
 exactly half the drain unit's width, and the corner is trimmed with Cf alone.
+
+**Offset bench's gain read from a dead circuit.** With the first bank, 23 of 30 mismatch samples
+of the offset bench read a loaded gain near -0.005 at tt, and the offset sigma came out above 1 V.
+The bench's AC run took its operating point with the supply at 0 V, the ramp's value at time zero,
+although the deck had set the source's DC value to the final supply. Why the same deck read the
+right gain on the filter before the bank was not found. The bench now makes the ramp flat at the
+final supply, takes the operating point, checks the tail current against its window, and only then
+reads the gain.
+
+**Operating point lost with open branches floating.** The first bank left an open branch's node
+between its MIM and its switch with no DC path but leakage. With the offset bench mended, the
+operating point still failed (timestep too small) in 12 of 30 samples. An NMOS keeper on the
+switch's gate now holds each open branch at vss, and all 30 samples give 2.25 mV of sigma, as
+before the bank. A keeper of minimum length (0.5 um x 0.13 um) grounded the open MIM at the loop's
+crossover and took the loaded UGF at ss_hot from 278.5 to 274.4 MHz, so the keeper is
+0.15 um x 5 um.

@@ -12,8 +12,11 @@ W1 (shorter pair units, the load density, the dummies moved onto the inputs and 
 replicates the pair) added X1 and X2. That reading also ran 180 start-up runs over the range,
 opened the core's loop at eight corners, and checked the dummies' headroom, the loop margins over
 60 points and the offset over 200 seeds, and found no fault there. The reading of the plans for
-the OTA's layout and the real-number model added W6 to W9. The last column names the bench, test
-or run that covers each row.
+the OTA's layout and the real-number model added W6 to W9. A reading of the plan for the corner
+bank, the control logic, the drawn filter and the second-order stage found Y1 to Y5 and Z1 to Z4.
+Y2, Y4 and Z2 to Z4 are entered below with the bank. Y1, Y3, Y5 and Z1 concern the second stage,
+the control logic and the model's distortion, and are entered when those are built. The last
+column names the bench, test or run that covers each row.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +281,41 @@ or run that covers each row.
        the network's own capacitances from an AC run of the network once, outside the two-port.
        Leaving out the CMFB term alone costs 0.20 to 0.21 dB at 60 MHz.
      - the ``model`` bench at every corner, which also prints gain_err_without_cmfb_db
+   * - Y2
+     - The corner's sensitivity to the MIM is about 0.52, not 0.75, because the loop gain crosses
+       unity near 20 MHz: the slow, cold, low-passive point needs 1.55 times the 0.15 pF MIM and
+       the fast, hot, high-passive point 0.61 times. The loop phase margin falls with the MIM
+       (0.41 times gave 46 to 56 degrees at tt, ss_cold and the slow crossing), so a phase margin
+       row at code 0 cannot hold.
+     - high
+     - The bank spans 0.34 to 1.85 times, sized on simulated corners at both crossings in three
+       recorded attempts, since the sensitivity falls to about 0.3 towards code 0. The phase margin
+       is held at the code that the trim picks (65.8 degrees or more at every point), and the
+       datasheet gives it at codes 0 and 63.
+     - ``bank_trim`` rows (tuned corner, phase margin, step) at the four corners of
+       ``signoff/bblpf.toml``, the five of ``signoff/range.toml`` and the three of
+       ``signoff/extremes.toml``, which include both crossings
+   * - Y4
+     - With the virtual ground at 0.8 V, as in a second stage, a PMOS switch has 41% more
+       resistance than at 0.87 V and 11% more at 1.32 V, and the OTA's loop phase margin falls
+       from 62.8 to 58.8 degrees at slow devices, low passives, -40 C, 1.32 V.
+     - medium
+     - The switches are sized at ss, -40 C, 1.32 V with the virtual ground at 0.8 V (7.5 kOhm um,
+       so 18 ps or less for every branch). The second stage's loops at the crossings stay open
+       with that stage.
+     - ``bank_trim`` at slow devices, low passives, -40 C, 1.32 V in ``signoff/extremes.toml``
+       (74.8 degrees at code 52); the second stage is on ``signoff/pending``
+   * - Z3
+     - Over 30 mismatch samples at ff, 1.14 V, 85 C, low passives, the loaded gain spans 33.14 to
+       33.55 dB, 2.8 sigma above its 33 dB limit, and no row held that point with mismatch.
+     - low
+     - A row of the loaded gain in every one of 30 mismatch samples at that point.
+     - ``range_dc_gain_mismatch`` in ``signoff/range.toml`` (33.14 dB least, sample 8)
+   * - Z4
+     - In a configuration of kind models, a row simulated on a cell's extracted netlist is printed
+       as met on the schematic, and values.csv names its netlist schematic, although the run used
+       the extraction (ota_loop at tt: 316.5 MHz extracted, 340.8 MHz with ``--schematic``).
+     - low
+     - A pending row whose reason starts with 'tool:'. The README and the datasheet name each
+       figure's netlist.
+     - ``signoff/ota.toml``, which labels the same extracted netlist as layout

@@ -105,6 +105,7 @@ renders the picture below.
 | vinp, vinn | input | differential input, 0.9 V common mode, 18 kOhm per side |
 | voutp, voutn | output | differential output, gain -2 (6.02 dB), 0.5 Vppd, 1 pF load |
 | vocm | input | output common-mode reference, 0.8 V, gates only |
+| code5 to code0 | input | corner bank code, code5 the most significant bit; a high bit adds its branch of 2^bit MIM units (3.6 fF each) to Cf in both halves, so a higher code lowers the corner; CMOS levels between vss and vdd, two inverter gates a pin; the benches set 28 |
 
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
 `rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The OTA core's layout is
@@ -114,23 +115,28 @@ the datasheet.
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3
-with pytest, numpy and the klayout module, Icarus Verilog 13 (`iverilog` and `vvp`), and
-`signoff`, the project's sign-off command, which brings KLayout's DRC, Magic and netgen. The last line that `signoff
-run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list. `make characterize` also needs matplotlib, which
-the target installs with pip.
+with pytest, numpy and the klayout module, Icarus Verilog (`iverilog` and `vvp`), and `signoff`,
+the project's sign-off command, which brings KLayout's DRC, Magic and netgen. The last line that
+`signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list. `make characterize` also needs matplotlib,
+which the target installs with pip.
 
-The filter's benches simulate the extracted OTA, so draw and extract it first. Then, to run the
-filter at tt and print its passband gain, -3 dB corner and gain at 60 MHz:
+`.ci/run` installs make and Debian's `iverilog` package with apt, and pytest, numpy and klayout
+with pip. The kit, ngspice 45, Magic, netgen and `signoff` must already be on the machine, because
+Debian's package source has no Magic, offers ngspice 44.2 rather than the 45 that the kit's
+compiled models were run with here, and carries neither the kit nor `signoff`. Icarus Verilog 13
+is used where it is on the path, and Debian's 12.0 also runs the model (the model bench at tt gave the same rows).
+
+The filter's benches simulate the extracted OTA, which `make sim` draws and extracts first. To run
+the filter at tt and print its passband gain, -3 dB corner and gain at 60 MHz:
 
 ```
-make extract
 make sim BENCH=filter_ac CORNER=tt
 ```
 
 Any other bench of `signoff/bblpf.toml` runs the same way (for example `BENCH=ota_loop`). To run
 the netlist check, draw and extract the OTA, run the tests and print the open items, then the
-whole sign-off of the three configurations, as CI does:
+whole sign-off of the four configurations, as CI does:
 
 ```
 make ci
