@@ -539,9 +539,19 @@ ngspice's log. At a 27 C corner it also holds the trimmed code at -40 and 85 C.
      - 78.1
      - 1.15
 
+An independent reading of the bank ran every code at 15 further points of the range (scratch
+configurations, OTA extracted). A code reaching 20 MHz exists at each, between codes 8 and 52,
+the phase margin at that code is 66.0 degrees or more, every sweep falls strictly with the code,
+and the largest step is 1.43%. Over six mismatch seeds at tt the major carry 31 to 32 steps by 0.91
+to 1.54%. With the code pins driven from 100 ps edges through 1 kOhm during the 2 MHz, 0.5 Vppd
+tone, a step from 31 to 32 at tt disturbs the output by 11 mV and settles within 2.5 mV in 24 ns,
+and a step from 63 to 0 at ss_cold by 31 mV in 41 ns. With the source common mode at 0.8 V the
+corner at a fixed code rises by 5 to 7%, so a stage that runs there must trim at its own common
+mode.
+
 A code trimmed at 27 C does not hold the corner over temperature. At tt, code 28 gives 21.26 MHz
 at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%), mostly from the rppd's 170 ppm/K and the OTA's
-gm. An application that needs the corner within 3% over temperature must trim again.
+gm. An application that needs the corner within 3% over temperature must trim again (review item U1).
 
 Design failures
 ---------------

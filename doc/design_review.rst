@@ -16,7 +16,10 @@ the OTA's layout and the real-number model added W6 to W9. A reading of the plan
 bank, the control logic, the drawn filter and the second-order stage found Y1 to Y5 and Z1 to Z4.
 Y2, Y4 and Z2 to Z4 are entered below with the bank. Y1, Y3, Y5 and Z1 concern the second stage,
 the control logic and the model's distortion, and are entered when those are built. The last
-column names the bench, test or run that covers each row.
+column names the bench, test or run that covers each row. An independent reading of the bank as
+built ran every code at 15 points of the range that no configuration holds, code steps during a
+tone, the open branches' operating point, the switches with the virtual ground at 0.8 V and the
+trim over mismatch samples, and added U1.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +322,14 @@ column names the bench, test or run that covers each row.
      - A pending row whose reason starts with 'tool:'. The README and the datasheet name each
        figure's netlist.
      - ``signoff/ota.toml``, which labels the same extracted netlist as layout
+   * - U1
+     - A code trimmed at 27 C and kept leaves the 3% band at both ends of the temperature range:
+       code 28 at tt gives +6.3% at -40 C and -7.3% at 85 C, code 20 at ss, high passives, 1.14 V
+       gives +4.7% and -6.1%, and code 38 at ff, low passives, 1.32 V gives +7.5% and -8.1%. The
+       rppd's temperature coefficient accounts for about 2%, the OTA's loop for the rest. The
+       tuned-corner row passes because the trim runs again at each corner's own temperature.
+     - medium
+     - No limit names a band at a fixed code. The datasheet states that the 3% holds for a code
+       trimmed at the operating temperature and gives the drift. The automatic calibration that
+       the plan gives the control logic must run again when the temperature moves.
+     - ``bank_trim`` prints drift_cold_pct and drift_hot_pct at tt
