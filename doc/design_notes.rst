@@ -550,8 +550,9 @@ corner at a fixed code rises by 5 to 7%, so a stage that runs there must trim at
 mode.
 
 A code trimmed at 27 C does not hold the corner over temperature. At tt, code 28 gives 21.26 MHz
-at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%), mostly from the rppd's 170 ppm/K and the OTA's
-gm. An application that needs the corner within 3% over temperature must trim again (review item U1).
+at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%). About 2% of that comes from the rppd's
+170 ppm/K and the rest from the OTA's loop, which sets half of the corner. An application that
+needs the corner within 3% over temperature must trim again (review item U1).
 
 Design failures
 ---------------
