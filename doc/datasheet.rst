@@ -38,6 +38,9 @@ Ports
    * - vocm
      - input
      - output common-mode reference, 0.8 V, drives gates only
+   * - code5 to code0
+     - input
+     - corner bank code, code5 the most significant bit, CMOS levels, two inverter gates a pin
 
 Operating conditions
 --------------------
@@ -147,6 +150,67 @@ Performance
 The stretch row of 38 dB of loaded gain is missed (34.07 dB at ff_hot). The input offset comes
 from the extracted OTA, in which the merged fingers of each device share one mismatch draw, as
 the schematic's single instances do.
+
+Corner bank
+-----------
+
+The code on code5 to code0 sets the -3 dB corner. Each half's feedback capacitor is 14 fixed MIM
+units and six branches of 1, 2, 4, 8, 16 and 32 units (3.6 fF a unit at typical capacitance),
+each branch joined to the virtual ground by a PMOS switch when its bit is high. A higher code adds
+capacitance and lowers the corner, by 1.1% to 1.4% a code near 20 MHz. Code 28, which every bench
+sets unless it trims, gives 20.0 MHz at tt.
+
+To trim a part, you set the code whose corner lies nearest 20 MHz at its operating point. The
+``bank_trim`` bench finds it by a binary search of ``filter_ac`` runs and prints the code, the
+corner there, the loop's phase margin there and the step to the neighbouring codes.
+
+.. list-table:: Trimmed corner (``bank_trim`` in ``signoff run`` of ``signoff/bblpf.toml``, ``signoff/range.toml`` and ``signoff/extremes.toml``, extracted OTA)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Point
+   * - Corner at the trimmed code
+     - 19.4 to 20.6 MHz
+     - 19.91 to 20.11 MHz
+     - tt and sf at 1.14 V, 85 C, low passives; ff there
+   * - Loop phase margin at the trimmed code
+     - at least 60 deg
+     - 65.8 deg
+     - ss_cold
+   * - Largest step to a neighbouring code
+     - at most 3%
+     - 1.29%
+     - ff, high passives, 1.14 V, 85 C
+
+The trimmed code ranges from 8 (fast devices, high passives, 85 C, 1.14 V) to 52 (slow devices,
+low passives, -40 C, 1.32 V), which leaves 8 codes at the bottom of the range and 11 at the top.
+The phase margin falls with the code, so it is stated at the trimmed code. At the ends of the
+range:
+
+.. list-table:: Codes 0 and 63 (``signoff sim signoff/bblpf.toml filter_ac`` and ``ota_loop`` with ``--at code=0,63``, extracted OTA)
+   :header-rows: 1
+
+   * - Corner
+     - Corner frequency, code 0 / 63
+     - Phase margin, code 0 / 63
+   * - tt
+     - 26.49 / 13.00 MHz
+     - 53.9 / 88.5 deg
+   * - ss_cold
+     - 25.12 / 12.17 MHz
+     - 46.7 / 84.4 deg
+   * - ss_hot
+     - 23.34 / 10.76 MHz
+     - 55.4 / 90.6 deg
+   * - ff_hot
+     - 27.62 / 13.97 MHz
+     - 60.8 / 92.4 deg
+
+A code holds the corner within 3% only at the temperature where it was trimmed. Code 28, trimmed
+at tt and 27 C, gives 21.26 MHz at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%) (``bank_trim`` at
+tt). Trim again when the temperature moves by more than about 20 C.
 
 Curves
 ------
