@@ -1,10 +1,11 @@
 Filter passband tone from power-up
 .include ../cells/bblpf.spice
 .include lib/code.inc
+.param vin_cm=0.9
 
 * supply ramp, then a 2 MHz tone for 0.5 Vppd at the output
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vin_cm in_cm 0 dc 0.9
+vin_cm in_cm 0 dc {vin_cm}
 vin_p in_p in_cm dc 0 sin(0 0.0625 2meg 0 0 0)
 vin_n in_n in_cm dc 0 sin(0 0.0625 2meg 0 0 180)
 rsource_p in_p vinp 100
@@ -24,6 +25,16 @@ let tone_out = v(voutp) - v(voutn)
 set tone_hz = 2e6
 set window_start = 6e-6
 set window_stop = 8e-6
+
+* hold the output common mode to vocm under the tone
+let cm_pos = v(voutp)
+let cm_neg = v(voutn)
+let cm_ref = v(vocm)
+.include lib/cm_error.ctl
+echo "cm_err_mv = $&cm_err_mv"
+echo "cm_mean_mv = $&cm_mean_mv"
+
+* gain at the tone
 .include lib/tone.ctl
 let out_vppd = 2*tone_out_amplitude
 echo "out_vppd = $&out_vppd"
