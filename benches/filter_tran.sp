@@ -26,7 +26,7 @@ set tone_hz = 2e6
 set window_start = 6e-6
 set window_stop = 8e-6
 
-* hold the output common mode to vocm under the tone
+* measure the output common mode against vocm under the tone
 let cm_pos = v(voutp)
 let cm_neg = v(voutn)
 let cm_ref = v(vocm)
@@ -34,7 +34,7 @@ let cm_ref = v(vocm)
 echo "cm_err_mv = $&cm_err_mv"
 echo "cm_mean_mv = $&cm_mean_mv"
 
-* gain at the tone
+* measure the gain at the tone
 .include lib/tone.ctl
 let out_vppd = 2*tone_out_amplitude
 echo "out_vppd = $&out_vppd"

@@ -118,6 +118,139 @@ supply ramps, until a one-slice mirror pulls it to vdd.
 The tail current moves from 1.08 mA (ss_cold) to 1.97 mA (ff_hot) for 1.50 mA at tt, and the
 gm of the pair's source unit from 10.1 to 12.5 mS for 11.4 mS at tt.
 
+Common mode under signal
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``filter_tran`` prints ``cm_err_mv``, the largest distance of the output common mode
+(v(voutp) + v(voutn))/2 from v(vocm) over its 6 to 8 us window, while the 0.5 Vppd, 2 MHz tone
+runs, and ``cm_mean_mv``, the signed mean over the same window. The source common mode is the
+deck parameter ``vin_cm``, so you reach the 0.8 V case with ``signoff sim signoff/bblpf.toml
+filter_tran --corner ss_cold --at vin_cm=0.8``. The measurement is ``benches/lib/cm_error.ctl``,
+and ``tests/test_cm_error.py`` holds it to outputs of known offset and ripple.
+
+The first CMFB used two undegenerated 40 um/1 um pairs in moderate inversion on 100 uA tails. Its
+loop gain of about 19 leaves a static error of up to 21 mV (slow, cold, 1.32 V, low passives,
+0.8 V source common mode), because the OTA's tail sits at a lower drain voltage than the vbn
+diode, and lower still when the source common mode drops and the virtual ground follows it. Under
+the tone the pairs compressed at the swing's peaks and lost sense gain, which roughly doubled the
+mean error and added a 4 MHz ripple. At the top of the swing the output-side device also left
+saturation (66 mV of V_DS against 0.11 V of V_DSsat at ss_cold, 0.8 V). The result was 54.2 mV
+at ss_cold with a 0.8 V source common mode.
+
+The present CMFB works as follows:
+
+- Each pair is 25 um/1 um on 125 uA with 0.47 kOhm of rppd in each source, so its overdrive is
+  0.12 V at tt and its sources sit lower. At the top of the swing at ss_cold, 0.8 V, the
+  output-side device keeps 0.12 V of V_DS.
+- The output-side drains feed a plain 35 um/0.2 um PMOS mirror whose output returns their current
+  into vcmfb. The sense gain is twice that of a pair whose output-side current is dumped, and the
+  degeneration spends this on linear range. The mirror's V_SG lies within 25 mV of the vcmfb
+  diode's, so both drains of a pair sit alike, and its pole lies above 1 GHz.
+- A replica of one pair with both gates on vocm sinks the vcmfb diode's current, so that current
+  tracks the pairs' tails over supply and corner. Its tail is 51 um wide, 2% over five units of
+  the vbn contract, which centres the error between the fast, hot, low-supply point at 0.9 V and
+  the slow, cold points at 0.8 V.
+- The vcmfb diode is 16 load slices at about 130 uA, which the OTA's 90 controlled slices copy
+  5.6 times. The larger diode current moves the vcmfb pole up, which pays for the mirror's phase.
+
+The mend took seven attempts, each a scratch run of ``cm_loop`` at the four corners and of
+``filter_tran`` at the corners and crossings below:
+
+1. Pairs at 0.3 um: loop gain 22.4 and margin 73.2 degrees at ss_cold, but 61.0 mV at ss_cold,
+   0.8 V, because the pair moved deeper into weak inversion and compressed sooner.
+2. Twice the CMFB current, with pairs, tails and diodes twice as wide: the same loop gain (18.8 at
+   ss_cold), 75.5 degrees, and 54.3 mV at ss_cold, 0.8 V. In this CMFB the loop gain is set by the
+   controlled load current over the pair's overdrive, whatever the CMFB's own current.
+3. 1 kOhm of rppd in each source of the first pairs: the ripple nearly vanished, but the loop gain
+   fell to 8.6 and the static error doubled, giving 35.8 mV at ss_cold, 0.8 V (30.7 mV with the
+   tone off).
+4. The mirror above with 1 kOhm of degeneration and the diode current from a plain four-unit sink
+   on vcmfb: at 0.7 V of V_DS the sink ran 16% over its contract, so the error was 18 to 22 mV
+   with no tone at every corner.
+5. The sink as a replica pair: 20.8 mV at most (slow, cold, 1.32 V, low passives, 0.8 V), but the
+   phase margin fell 0.2 to 2.3 degrees below the first CMFB's at every corner.
+6. Every CMFB current 1.5 times larger, a 40 um/0.2 um mirror and a 19-slice diode: the margin
+   held (1.2 degrees above the first CMFB's at ss_hot, more elsewhere) and the error was 19.7 mV
+   at most, for about 0.25 mA more supply current.
+7. The present sizes, at 1.25 times the current: 16.5 mV at most, at least 1.4 degrees more
+   margin than the first CMFB's at every corner, and 2.22 mA of supply current at tt.
+
+On the way to the present sizes, the pair's width was stepped from 60 to 25 um, the degeneration
+from 0.9 to 0.47 kOhm, the sink's tail from 50 to 52 um and the mirror's length between 0.15 and
+0.2 um. A 0.15 um mirror raised the error at ss_cold, 0.8 V, from 15 to 20 mV, and each slice of
+the vcmfb diode moves the error by 6 to 9 mV.
+
+.. list-table:: Common-mode error and loop margin (schematic CMFB, bias and network, extracted OTA)
+   :header-rows: 1
+
+   * - Point
+     - cm_err_mv, 0.9 V, before / after
+     - cm_err_mv, 0.8 V, before / after
+     - pm_deg, 0.9 V, before / after
+     - pm_deg, 0.8 V, before / after
+   * - tt
+     - 7.1 / 5.1
+     - 21.3 / 4.3
+     - 75.2 / 77.7
+     - 74.8 / 77.3
+   * - ss_cold
+     - 34.0 / 5.4
+     - 54.2 / 13.4
+     - 73.5 / 76.3
+     - 72.9 / 75.7
+   * - ss_hot
+     - 10.5 / 2.8
+     - 23.6 / 6.3
+     - 77.6 / 79.0
+     - 77.5 / 78.8
+   * - ff_hot
+     - 2.3 / 12.3
+     - 7.6 / 5.0
+     - 76.0 / 78.4
+     - 75.8 / 78.2
+   * - ss, -40 C, 1.32 V, low passives
+     - 40.5 / 8.4
+     - 58.6 / 16.5
+     - 71.9 / 75.0
+     - 71.4 / 74.4
+   * - ff, 85 C, 1.14 V, high passives
+     - 9.7 / 16.5
+     - 1.6 / 9.1
+     - 78.0 / 80.0
+     - 77.7 / 79.8
+   * - ss, -40 C, 1.14 V, low passives
+     - 32.8 / 6.2
+     - 51.4 / 14.6
+     - 73.1 / 76.1
+     - 72.6 / 75.6
+
+At the four corners ``cm_err_mv`` comes from ``signoff sim signoff/bblpf.toml filter_tran
+--corner CORNER``, with ``--at vin_cm=0.8`` for the 0.8 V column, and ``pm_deg`` at 0.9 V from
+``signoff sim signoff/bblpf.toml cm_loop --corner CORNER``. The crossings were run with the same
+benches from a scratch configuration modelled on ``characterization/crossings.toml``. The
+``cm_loop`` bench fixes the source common mode at 0.9 V, so the 0.8 V margins come from a scratch
+copy of it with the source common mode as a parameter. Every "before" figure is the first CMFB on
+the same benches.
+
+The other rows hold at every corner (``signoff run signoff/bblpf.toml``). The supply current at tt
+rose from 2.05 to 2.22 mA, the CMFB now drawing about 380 uA. The narrower pairs load the outputs
+less, so the loaded UGF rose by about 1% and the CMFB term in the model fell from 0.21 to 0.13 dB
+at 60 MHz. The loaded gain at ff_hot fell from 34.07 to 33.98 dB, because the output common mode
+there now sits 10 mV below vocm. The offset sigma (2.25 mV) and both start-up rows are unchanged.
+The model's HD3 at 2 MHz improved at the slow corners (ss_cold from -44.5 to -52.9 dBc, ss_hot from
+-38.8 to -42.4 dBc), since the output common mode no longer drifts under the tone. ``signoff run
+signoff/range.toml`` and ``signoff run signoff/ota.toml`` pass as well, with a least loaded gain of
+33.35 dB (ff, 1.14 V, 85 C, low passives), against 33.37 dB in the run described under Range.
+``make crossings`` holds every row at its twelve points, with a least common-mode margin of 75.0
+degrees (ss, -40 C, 1.32 V, low passives).
+
+The same run failed its faults check on ``composite_narrow_drain`` at ss_cold, with no figure from
+the model bench. Its operating-point deck does not include ``benches/lib/code.inc``, so the code
+pins float, the DC operating point fails at ss_cold and ss_hot, and ngspice falls back to a
+transient operating point. On the clean design that lands within 0.7 mV of the true one, but with
+the faulty OTA it ends 129 mV below vocm, outside the bench's window. With the include added to
+that deck, all three faults were caught (scratch run on a copy of the project).
+
 Network
 -------
 

@@ -29,7 +29,7 @@ if cm_window_stop <= cm_window_start
   quit 1
 end
 
-* distance from the reference, signed and absolute
+* measure the distance from the reference, signed and absolute
 let cm_distance = (cm_pos + cm_neg)/2 - cm_ref
 let cm_magnitude = abs(cm_distance)
 meas tran cm_peak max cm_magnitude from=$window_start to=$window_stop
