@@ -244,12 +244,13 @@ signoff/range.toml`` and ``signoff run signoff/ota.toml`` pass as well, with a l
 ``make crossings`` holds every row at its twelve points, with a least common-mode margin of 75.0
 degrees (ss, -40 C, 1.32 V, low passives).
 
-The same run failed its faults check on ``composite_narrow_drain`` at ss_cold, with no figure from
-the model bench. Its operating-point deck does not include ``benches/lib/code.inc``, so the code
-pins float, the DC operating point fails at ss_cold and ss_hot, and ngspice falls back to a
-transient operating point. On the clean design that lands within 0.7 mV of the true one, but with
-the faulty OTA it ends 129 mV below vocm, outside the bench's window. With the include added to
-that deck, all three faults were caught (scratch run on a copy of the project).
+``signoff run signoff/bblpf.toml`` failed its faults check on ``composite_narrow_drain`` at
+ss_cold, with no figure from the model bench. Its operating-point deck does not include
+``benches/lib/code.inc``, so the code pins float, the DC operating point fails at ss_cold and
+ss_hot, and ngspice falls back to a transient operating point. On the clean design that lands
+within 0.7 mV of the true one, but with the faulty OTA it ends 129 mV below vocm, outside the
+bench's window. With the include added to that deck, all three faults were caught (scratch run on a
+copy of the project).
 
 Network
 -------
