@@ -106,7 +106,8 @@ def ac_lines(run, sources, probes):
 
 def operating_point(header, netlist, folder):
     text = head(header, netlist, "Filter operating point") + "\n".join([
-        f".include {ROOT}/benches/lib/filter_probed.inc", f".include {ROOT}/benches/lib/stimulus.inc",
+        f".include {ROOT}/benches/lib/code.inc", f".include {ROOT}/benches/lib/filter_probed.inc",
+        f".include {ROOT}/benches/lib/stimulus.inc",
         ".param vdiff=0 vos_series=0", "vsupply vdd 0 dc {vdd}", ".control", "set num_threads=1",
         f".include {ROOT}/benches/lib/bias_check.ctl",
         "let points = vector(7)", "let points[0] = v(vxp)", "let points[1] = v(vxn)", "let points[2] = v(ota_outp)",
