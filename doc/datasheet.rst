@@ -157,8 +157,9 @@ Corner bank
 The code on code5 to code0 sets the -3 dB corner. Each half's feedback capacitor is 14 fixed MIM
 units and six branches of 1, 2, 4, 8, 16 and 32 units (3.6 fF a unit at typical capacitance),
 each branch joined to the virtual ground by a PMOS switch when its bit is high. A higher code adds
-capacitance and lowers the corner, by 1.1% to 1.4% a code near 20 MHz. Code 28, which every bench
-sets unless it trims, gives 20.0 MHz at tt.
+capacitance and lowers the corner, by 1.1% to 1.4% a code near 20 MHz. Code 26, which every bench
+sets unless it trims, gives 20.4 MHz at tt and keeps the untrimmed corner inside 15 to 27 MHz over
+the whole range.
 
 To trim a part, you set the code whose corner lies nearest 20 MHz at its operating point. The
 ``bank_trim`` bench finds it by a binary search of ``filter_ac`` runs and prints the code, the

@@ -100,9 +100,12 @@ Rf + Rin, while the loaded gain (gm1 - 1/Rf)(r_out || Rf) sees Rf alone.
 CMFB and bias
 -------------
 
-The CMFB compares each output with vocm in its own 40 um/1 um pair, on a 100 uA tail. The vocm-side
-drains feed a 12-slice diode on vcmfb, a copy of the load slices, and the output-side drains feed
-a matching diode, so that both sides of each pair see the same drain voltage.
+The CMFB compares each output with vocm in its own degenerated 25 um/1 um pair, on a 125 uA tail.
+The vocm-side drains feed a 16-slice diode on vcmfb, a copy of the load slices, and a PMOS mirror
+returns the output-side drains' current into the same node. A replica pair with both gates on vocm
+sets the diode's standing current. The first CMFB, two undegenerated 40 um/1 um pairs with a
+matching diode on the output side, let the output common mode leave its window under the tone,
+and the subsection below gives the mend.
 
 The bias is a beta-multiplier whose core is a replica of the input pair. The diode side is one
 pair finger's worth of composite (8.8 um of source unit, m = 12, L_u = 0.15 um) and the degenerated
@@ -495,7 +498,7 @@ reads the CMFB's input admittance and the network's Y matrix the same way, fits 
 ``ota_noise``. It then runs the model at 60 MHz and at 2 MHz, and compares the 60 MHz closed-loop
 gain with an AC run of the same netlists.
 
-.. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``)
+.. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``, default code 26)
    :header-rows: 1
 
    * - Corner
@@ -506,41 +509,44 @@ gain with an AC run of the same netlists.
      - Model's loaded DC gain (dB)
      - HD3 at 2 MHz, 0.5 Vppd (dBc)
    * - tt
-     - -12.56
-     - -12.56
-     - 0.007
-     - 0.213
-     - 36.41
+     - -12.84
+     - -12.82
+     - 0.015
+     - 0.135
+     - 36.37
      - -55.5
    * - ss_cold
-     - -14.18
-     - -14.17
-     - 0.010
-     - 0.215
+     - -14.46
+     - -14.44
+     - 0.018
+     - 0.138
      - 39.10
-     - -44.8
+     - -53.0
    * - ss_hot
-     - -14.65
-     - -14.65
-     - 0.004
-     - 0.209
+     - -14.92
+     - -14.91
+     - 0.008
+     - 0.130
      - 35.67
-     - -39.1
+     - -42.4
    * - ff_hot
-     - -11.00
-     - -11.00
-     - 0.0005
-     - 0.202
-     - 34.09
-     - -51.7
+     - -11.28
+     - -11.27
+     - 0.010
+     - 0.128
+     - 34.00
+     - -50.4
 
-The CMFB's gates are worth 0.2 dB at 60 MHz, 40% of the 0.5 dB budget, so leaving them out would
-still pass but with little room. The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
+The CMFB's gates are worth 0.13 dB at 60 MHz, a quarter of the 0.5 dB budget (0.21 dB with the
+first CMFB's wider pairs). The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
 every corner, and the composite fault takes it to 21 to 25 dB.
 
 HD3 meets the stretch row only at tt. At ss_cold and ss_hot the OTA's loaded gain falls by a
 quarter to a third at the ends of the 0.5 Vppd swing, and the loop suppresses that only by its
-gain of 20 to 31. ``make linearity`` sweeps the model at tt over level and frequency and writes
+gain of 20 to 31. The model scales its whole transconductance by that incremental gain, while the
+large-signal gain falls about a third as much, so its HD3 is pessimistic. A transistor transient
+of the filter before the bank gave -66.5 dBc at tt and -51.8 dBc at ss_hot (the plan's review, item
+Z1), and the model's swing term is still to be corrected. ``make linearity`` sweeps the model at tt over level and frequency and writes
 ``characterization/linearity.txt``: HD3 is -84 dBc at 0.1 Vppd, -55.5 dBc at 0.5 Vppd and -52
 dBc at 0.6 Vppd at 2 MHz, and at 0.5 Vppd it rises from -59 dBc at 1 MHz to -44 dBc at 10 MHz as
 the loop gain falls. HD2 stays below -280 dBc, because the swing curve is symmetric at tt.
@@ -558,9 +564,15 @@ ground at 0.8 V, one um of switch has 7.5 kOhm (4.8 kOhm at tt, from a scratch d
 at 1 mV of V_DS), which keeps each branch's time constant at 18 ps or less. One inverter per bit and half drives the switch gates from the code
 pins. A weak NMOS keeper (0.15 um x 5 um) on the same gate holds an open branch at vss.
 
-The default code, which every bench sets unless it trims, is 28. It is the code that the trim
-search picks at tt, so an untrimmed filter sits at 20.0 MHz at typical. Its 42 units (152 fF)
-replace the former 150 fF MIM, so every locked row holds as before (the table in the README).
+The default code, which every bench sets unless it trims, is 26. Its 40 units (145 fF) give
+20.4 MHz at tt, against 20.35 MHz for the single MIM they replace, so every locked row holds as
+before (the table in the README). It also centres the untrimmed corner between the two
+passives-against-transistors crossings, where the row of 15 to 27 MHz is tightest: code 26 gives
+15.51 MHz with fast devices, high passives, 85 C and 1.14 V and 25.90 MHz with slow devices, low
+passives, -40 C and 1.32 V, about 4% inside the row at each end. Code 28, which the trim picks at
+tt (19.93 MHz), left only 15.08 MHz at the first of these points (``signoff sim`` of
+``filter_ac`` on ``characterization/crossings_hot.toml`` and ``crossings_cold.toml`` with
+``--at code=25,26,27,28``).
 
 The corner does not follow the MIM in proportion. Near 0.15 pF d ln f / d ln C is 0.50 at tt, as
 the plan's review expected, but towards code 0 it falls to about 0.3, because the pair's residual

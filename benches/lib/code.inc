@@ -1,7 +1,7 @@
 * Code pins
 * Each bit is the supply or ground through 1 kOhm, as from a logic output, so the code follows the
 * supply's own ramp. A bench that trims or sweeps sets the parameter code.
-.param code=28
+.param code=26
 ecode5 code5_drive 0 vdd 0 {floor(code/32) - 2*floor(code/64)}
 rcode5 code5_drive code5 1k
 ecode4 code4_drive 0 vdd 0 {floor(code/16) - 2*floor(code/32)}

@@ -105,7 +105,7 @@ renders the picture below.
 | vinp, vinn | input | differential input, 0.9 V common mode, 18 kOhm per side |
 | voutp, voutn | output | differential output, gain -2 (6.02 dB), 0.5 Vppd, 1 pF load |
 | vocm | input | output common-mode reference, 0.8 V, gates only |
-| code5 to code0 | input | corner bank code, code5 the most significant bit; a high bit adds its branch of 2^bit MIM units (3.6 fF each) to Cf in both halves, so a higher code lowers the corner; CMOS levels between vss and vdd, two inverter gates a pin; the benches set 28 |
+| code5 to code0 | input | corner bank code, code5 the most significant bit; a high bit adds its branch of 2^bit MIM units (3.6 fF each) to Cf in both halves, so a higher code lowers the corner; CMOS levels between vss and vdd, two inverter gates a pin; the benches set 26 |
 
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
 `rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The OTA core's layout is
