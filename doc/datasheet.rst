@@ -63,7 +63,7 @@ Operating conditions
    * - Load
      - 1 pF between the outputs
    * - Supply current
-     - 2.05 mA at 1.2 V, 27 C, tt
+     - 2.22 mA at 1.2 V, 27 C, tt
 
 Performance
 -----------
@@ -78,42 +78,52 @@ Performance
      - Source
    * - Passband gain at 2 MHz, 0.5 Vppd out
      - 5.0 to 6.8 dB (5.52 to 6.52 dB at tt)
-     - 5.95 to 6.20 dB (6.08 dB at tt)
+     - 5.95 to 6.21 dB (6.09 dB at tt)
      - ff_hot, ss_cold
      - extracted OTA, ``filter_tran``
-   * - -3 dB corner
+   * - -3 dB corner, default code 26
      - 15 to 27 MHz (18 to 22 MHz at tt)
-     - 17.27 to 21.10 MHz (20.35 MHz at tt)
+     - 17.44 to 21.04 MHz (20.42 MHz at tt)
      - ss_hot, ff_hot
      - extracted OTA, ``filter_ac``
+   * - -3 dB corner at the trimmed code
+     - 19.4 to 20.6 MHz (project's own)
+     - 19.91 to 20.08 MHz
+     - see Corner bank
+     - extracted OTA, ``bank_trim``
+   * - Output common mode under the tone, 0.9 and 0.8 V source common mode
+     - at most 30 mV (project's own)
+     - 13.4 mV
+     - ss_cold, 0.8 V
+     - extracted OTA, ``filter_tran``
    * - OTA loaded DC gain
      - at least 33 dB
-     - 34.07 dB
+     - 33.98 dB
      - ff_hot
      - extracted OTA, ``ota_loop``
    * - OTA loaded DC gain at 1.14 V, 85 C, every process
      - at least 33 dB
-     - 33.37 dB
+     - 33.35 dB (33.11 dB in the worst of 30 mismatch samples)
      - ff, low passives
      - extracted OTA, ``signoff/range.toml``
    * - OTA loaded unity-gain frequency
      - at least 250 MHz
-     - 279.8 MHz
+     - 281.3 MHz
      - ss_hot
      - extracted OTA, ``ota_loop``
-   * - Loop phase margin
+   * - Loop phase margin, default code
      - at least 60 deg
-     - 68.7 deg
+     - 67.3 deg
      - ss_cold
      - extracted OTA, ``ota_loop``
    * - Least OTA gain across 0.5 Vppd
      - at least 28 dB
-     - 32.41 dB (30.44 dB at 1.14 V, 85 C, fs)
-     - ss_hot
+     - 33.04 dB (30.96 dB at 1.14 V, 85 C, ff)
+     - ff_hot
      - extracted OTA, ``ota_swing``
    * - OTA input noise at 1 MHz, resistors excluded
      - at most 12 nV/rtHz
-     - 5.02 nV/rtHz
+     - 5.03 nV/rtHz
      - ss_hot
      - extracted OTA, ``ota_noise``
    * - Input offset sigma, 30 seeds at tt
@@ -123,31 +133,33 @@ Performance
      - extracted OTA, ``offset``
    * - Common-mode loop phase margin
      - at least 60 deg
-     - 74.0 deg
+     - 76.7 deg
      - ss_cold
      - extracted OTA, ``cm_loop``
    * - Bias and common-mode settling after 1 us and 20 us ramps
      - at most 2 us
-     - 0.016 us
+     - 0.017 us
      - ss_hot, 1 us ramp
      - extracted OTA, ``startup``
    * - Supply current at 1.2 V, 27 C
      - at most 2.5 mA
-     - 2.05 mA
+     - 2.22 mA
      - tt
      - extracted OTA, ``supply``
    * - Closed-loop HD3 at 2 MHz, 0.5 Vppd (stretch)
      - at most -55 dBc
-     - -39.1 dBc, missed (-55.5 dBc at tt)
+     - -42.3 dBc, missed (-55.5 dBc at tt)
      - ss_hot
      - model, ``model``
    * - Model against transistors at 60 MHz
      - at most 0.5 dB
-     - 0.010 dB
+     - 0.020 dB
      - ss_cold
      - model and extracted OTA, ``model``
 
-The stretch row of 38 dB of loaded gain is missed (34.07 dB at ff_hot). The input offset comes
+The stretch row of 38 dB of loaded gain is missed (33.98 dB at ff_hot). The model's HD3 is
+pessimistic, because its swing term scales the whole transconductance by the OTA's incremental
+gain, and a correction is open. The input offset comes
 from the extracted OTA, in which the merged fingers of each device share one mismatch draw, as
 the schematic's single instances do.
 
@@ -158,8 +170,8 @@ The code on code5 to code0 sets the -3 dB corner. Each half's feedback capacitor
 units and six branches of 1, 2, 4, 8, 16 and 32 units (3.6 fF a unit at typical capacitance),
 each branch joined to the virtual ground by a PMOS switch when its bit is high. A higher code adds
 capacitance and lowers the corner, by 1.1% to 1.4% a code near 20 MHz. Code 26, which every bench
-sets unless it trims, gives 20.4 MHz at tt and keeps the untrimmed corner inside 15 to 27 MHz over
-the whole range.
+sets unless it trims, gives 20.4 MHz at tt and keeps the untrimmed corner inside 15 to 27 MHz at
+every crossing of the range (15.51 to 25.90 MHz, ``make crossings``).
 
 To trim a part, you set the code whose corner lies nearest 20 MHz at its operating point. The
 ``bank_trim`` bench finds it by a binary search of ``filter_ac`` runs and prints the code, the
@@ -174,16 +186,16 @@ corner there, the loop's phase margin there and the step to the neighbouring cod
      - Point
    * - Corner at the trimmed code
      - 19.4 to 20.6 MHz
-     - 19.91 to 20.11 MHz
-     - tt and sf at 1.14 V, 85 C, low passives; ff there
+     - 19.91 to 20.08 MHz
+     - ff, high passives, 85 C, 1.14 V; ff_hot
    * - Loop phase margin at the trimmed code
      - at least 60 deg
-     - 65.8 deg
+     - 66.7 deg
      - ss_cold
    * - Largest step to a neighbouring code
      - at most 3%
-     - 1.29%
-     - ff, high passives, 1.14 V, 85 C
+     - 1.31%
+     - ff, high passives, 85 C, 1.14 V
 
 The trimmed code ranges from 8 (fast devices, high passives, 85 C, 1.14 V) to 52 (slow devices,
 low passives, -40 C, 1.32 V), which leaves 8 codes at the bottom of the range and 11 at the top.
@@ -197,20 +209,20 @@ range:
      - Corner frequency, code 0 / 63
      - Phase margin, code 0 / 63
    * - tt
-     - 26.49 / 13.00 MHz
-     - 53.9 / 88.5 deg
+     - 26.56 / 12.94 MHz
+     - 54.3 / 88.9 deg
    * - ss_cold
-     - 25.12 / 12.17 MHz
-     - 46.7 / 84.4 deg
+     - 25.27 / 12.14 MHz
+     - 47.0 / 84.7 deg
    * - ss_hot
-     - 23.34 / 10.76 MHz
-     - 55.4 / 90.6 deg
+     - 23.44 / 10.71 MHz
+     - 55.8 / 91.0 deg
    * - ff_hot
-     - 27.62 / 13.97 MHz
-     - 60.8 / 92.4 deg
+     - 27.55 / 13.87 MHz
+     - 61.5 / 93.0 deg
 
 A code holds the corner within 3% only at the temperature where it was trimmed. Code 28, trimmed
-at tt and 27 C, gives 21.26 MHz at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%) (``bank_trim`` at
+at tt and 27 C, gives 21.24 MHz at -40 C (+6.5%) and 18.43 MHz at 85 C (-7.5%) (``bank_trim`` at
 tt). Trim again when the temperature moves by more than about 20 C.
 
 Curves

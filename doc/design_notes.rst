@@ -302,14 +302,19 @@ least UGF rose from 253 to 281 MHz (scratch run). ``signoff/range.toml`` now als
 UGF in each of 30 mismatch samples at slow and cold.
 
 ``signoff/range.toml`` keeps the five process corners at 1.14 V and 85 C with low passives, the
-worst passive side for both gain rows, as rows of their own at the specification's limits. The
-least figures there are 33.37 dB of loaded gain (ff) and 30.44 dB across the swing (fs).
+worst passive side for both gain rows, as rows of their own at the specification's limits, and
+the loaded gain in each of 30 mismatch samples at ff there. The least figures are 33.35 dB of
+loaded gain, 30.96 dB across the swing and 33.11 dB in the worst mismatch sample (sample 8), all at
+ff. The slow and cold mismatch row moved to ``signoff/extremes.toml`` with the two crossings of
+passives and devices, so that no configuration holds more than five corners.
 
 Crossings
 ---------
 
-``make crossings`` runs ``characterization/crossings.toml``, each block's shortest bench at the
-points where the range's extremes cross, against the specification's limits. The table below is
+``make crossings`` runs ``characterization/crossings_cold.toml``, ``crossings_hot.toml`` and
+``crossings_skewed.toml`` (four points each, rows and benches shared from
+``characterization/crossings.rows.toml``), each block's shortest bench at the points where the
+range's extremes cross, against the specification's limits. The table below is
 the schematic run, made before the OTA was drawn, in which every figure but one corner frequency
 held. A second run on the extracted OTA held every figure, and its least figures are given after
 the table. Start-up figures are the worse of
@@ -434,6 +439,16 @@ points give 26.00 and 15.36 MHz, inside the row, so nothing is left open there, 
 4% and 2%. The other least figures of that run are 33.37 dB of loaded gain and 30.69 dB across the
 swing (ff, 85 C, 1.14 V), 287.8 MHz of UGF (ss, -40 C, 1.32 V, high passives), 62.8 degrees of loop
 phase margin and 72.3 degrees of common-mode margin (ss, -40 C, 1.32 V, low passives).
+
+The crossings were run again with the corner bank at its default code 26 and the mended CMFB, now
+also with the common mode under the tone and the trim search at every point. Every figure held. The
+untrimmed corner spans 15.51 MHz (ff, 85 C, 1.14 V, high passives) to 25.90 MHz (ss, -40 C, 1.32 V,
+low passives). The least margins are 33.35 dB of loaded gain and 30.96 dB across the swing (ff,
+85 C, 1.14 V), 289.1 MHz of UGF (ss, -40 C, 1.32 V, high passives), 61.9 degrees of loop phase
+margin and 75.3 degrees of common-mode margin (ss, -40 C, 1.32 V, low passives), and 16.5 mV of
+common-mode error under the tone at a 0.8 V source common mode at that point. At the trimmed codes
+(8 to 52) the corner lies within 19.91 to 20.11 MHz, the phase margin is 67.0 degrees or more and
+the largest step 1.33%.
 
 Layout
 ------
@@ -589,8 +604,9 @@ configuration holding those points, OTA extracted, network schematic):
 3. 14 fixed units (51 fF, 0.34 times), kept. The fast point gives 22.2 MHz at code 0 and the slow
    point 17.7 MHz at code 63, and the trim picks codes 8 and 52 there.
 
-The largest step between adjacent codes is 1.2% to 1.3% of the corner at every point (the major
-carry 31 to 32 included, since every branch is whole units), well inside the 3% row. The loop's
+The step from the trimmed code to its neighbours is 1.1% to 1.3% of the corner at every point,
+well inside the 3% row, and the major carry 31 to 32 is no larger, since every branch is whole
+units. The loop's
 phase margin falls as the code falls, because a small Cf no longer cancels the pole of Rf || Rin
 with the virtual ground's capacitance.
 
@@ -603,28 +619,28 @@ with the virtual ground's capacitance.
      - Phase margin at code 0 (deg)
      - Phase margin at code 63 (deg)
    * - tt
-     - 26.49
-     - 13.00
-     - 53.9
-     - 88.5
+     - 26.56
+     - 12.94
+     - 54.3
+     - 88.9
    * - ss_cold
-     - 25.12
-     - 12.17
-     - 46.7
-     - 84.4
+     - 25.27
+     - 12.14
+     - 47.0
+     - 84.7
    * - ss_hot
-     - 23.34
-     - 10.76
-     - 55.4
-     - 90.6
+     - 23.44
+     - 10.71
+     - 55.8
+     - 91.0
    * - ff_hot
-     - 27.62
-     - 13.97
-     - 60.8
-     - 92.4
+     - 27.55
+     - 13.87
+     - 61.5
+     - 93.0
 
-Code 0 alone leaves the phase margin below 60 degrees, at three of the four corners, so the phase
-margin is held at the code that the trim picks, where it is 65.8 degrees or more at every point.
+Code 0 leaves the phase margin below 60 degrees at three of the four corners, so the phase margin
+is held at the code that the trim picks, where it is 66.7 degrees or more at every point.
 
 ``bank_trim`` is a command bench. At each corner it runs ``filter_ac`` at the codes of a binary
 search for the code nearest 20 MHz (six or seven runs), then at that code's neighbours, and
@@ -641,49 +657,59 @@ ngspice's log. At a 27 C corner it also holds the trimmed code at -40 and 85 C.
      - Step (%)
    * - tt
      - 28
-     - 20.00
-     - 73.2
-     - 1.21
-   * - ss_cold_mismatch (ss, -40 C, 1.14 V, high passives)
-     - 25
      - 19.93
-     - 66.4
-     - 1.17
+     - 73.7
+     - 1.22
+   * - ss_cold
+     - 25
+     - 19.94
+     - 66.7
+     - 1.18
+   * - ss_hot
+     - 15
+     - 20.03
+     - 67.6
+     - 1.20
+   * - ff_hot
+     - 30
+     - 20.08
+     - 79.5
+     - 1.18
    * - fast devices, high passives, 85 C, 1.14 V
      - 8
-     - 19.99
-     - 70.2
-     - 1.29
+     - 19.91
+     - 70.7
+     - 1.31
    * - slow devices, low passives, -40 C, 1.32 V
      - 52
-     - 20.02
-     - 74.8
-     - 1.10
+     - 19.98
+     - 75.2
+     - 1.11
    * - tt, 1.14 V, 85 C, low passives
-     - 34
-     - 19.91
+     - 33
+     - 20.04
      - 78.1
-     - 1.12
+     - 1.14
    * - ss, 1.14 V, 85 C, low passives
      - 39
-     - 20.02
-     - 76.4
-     - 1.10
+     - 19.95
+     - 76.8
+     - 1.11
    * - ff, 1.14 V, 85 C, low passives
      - 29
-     - 20.11
-     - 78.9
-     - 1.16
+     - 20.00
+     - 79.4
+     - 1.17
    * - sf, 1.14 V, 85 C, low passives
-     - 37
-     - 19.91
+     - 36
+     - 20.06
      - 77.5
      - 1.12
    * - fs, 1.14 V, 85 C, low passives
      - 31
-     - 20.11
-     - 78.1
-     - 1.15
+     - 20.02
+     - 78.7
+     - 1.16
 
 An independent reading of the bank ran every code at 15 further points of the range (scratch
 configurations, OTA extracted). A code reaching 20 MHz exists at each, between codes 8 and 52,
@@ -695,8 +721,8 @@ and a step from 63 to 0 at ss_cold by 31 mV in 41 ns. With the source common mod
 corner at a fixed code rises by 5 to 7%, so a stage that runs there must trim at its own common
 mode.
 
-A code trimmed at 27 C does not hold the corner over temperature. At tt, code 28 gives 21.26 MHz
-at -40 C (+6.3%) and 18.53 MHz at 85 C (-7.3%). About 2% of that comes from the rppd's
+A code trimmed at 27 C does not hold the corner over temperature. At tt, code 28 gives 21.24 MHz
+at -40 C (+6.5%) and 18.43 MHz at 85 C (-7.5%). About 2% of that comes from the rppd's
 170 ppm/K and the rest from the OTA's loop, which sets half of the corner. An application that
 needs the corner within 3% over temperature must trim again (review item U1).
 

@@ -7,7 +7,8 @@ its PMOS loads are trapezoidal T_m composite transistors (a narrow source-side u
 with a wide drain-side unit), which give long-channel output conductance without a cascode's loss
 of swing. A beta-multiplier on an rppd resistor, whose core is a replica of the input pair, biases
 the OTA, so the pair's gm tracks the network's resistors. A differential-difference pair holds
-the output common mode at vocm.
+the output common mode at vocm. Each feedback capacitor is a 6-bit bank of MIM units, switched
+from the code pins, so the corner can be trimmed to 20 MHz within 3% at any point of the range.
 
 ```
             Rin                          Rf || Cf
@@ -22,59 +23,75 @@ the output common mode at vocm.
  bias ---- vbn ----> OTA tail, CMFB tails
  bias ---- vbp ----> fixed half of each PMOS load
  cmfb <--- voutp, voutn, vocm;  cmfb ---- vcmfb ----> controlled half of each PMOS load
+ code5..code0 ----> inverters ----> switches of the MIM bank in each Cf
 ```
 
 ## Results
 
 The OTA core is drawn and every transistor row simulates its extraction (capacitance only), with
 the bias, CMFB and network from their schematics (SPICE netlists with the kit's junction areas and
-estimated wire loads). The rows of the specification come from `signoff run signoff/bblpf.toml`
-at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, high passives), ss_hot (1.14 V, 85 C,
-high passives) and ff_hot (1.32 V, 85 C, low passives). The range rows come from `signoff run
-signoff/range.toml` at every process corner at 1.14 V and 85 C with low passives, which the
-locked corners do not reach, and from 30 mismatch samples at slow and cold. `signoff run
-signoff/ota.toml` signs off the drawn OTA alone (DRC, LVS, extraction and its loaded UGF). The
-worst corner is named where a row holds at every corner.
+estimated wire loads). signoff labels these rows "met on the schematic", because in a
+configuration of kind models it names the netlist of a listed cell's schematic even where it ran
+the extraction (listed as a 'tool:' item in `signoff/pending`). The rows of the specification come
+from `signoff run signoff/bblpf.toml` at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C,
+high passives), ss_hot (1.14 V, 85 C, high passives) and ff_hot (1.32 V, 85 C, low passives), with
+the corner bank at its default code 26. The range rows come from `signoff run signoff/range.toml`
+at every process corner at 1.14 V and 85 C with low passives, which the locked corners do not
+reach, and `signoff run signoff/extremes.toml` holds the slow and cold mismatch point and the two
+crossings of passives against devices. `signoff run signoff/ota.toml` signs off the drawn OTA
+alone (DRC, LVS, extraction and its loaded UGF). The worst corner is named where a row holds at
+every corner. Rows marked as the project's own have no limit in the specification and hold the
+figures that the design sets itself.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| Loaded open-loop DC gain | at least 33 dB | 34.07 dB | ff_hot | 1.07 dB |
-| Loaded OTA unity-gain frequency | at least 250 MHz | 279.8 MHz | ss_hot | 12% |
-| Loop phase margin | at least 60 deg | 68.7 deg | ss_cold | 8.7 deg |
-| Least gain across a 0.5 Vppd output | at least 28 dB | 32.41 dB | ss_hot | 4.41 dB |
-| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 5.02 nV/rtHz | ss_hot | |
+| Loaded open-loop DC gain | at least 33 dB | 33.98 dB | ff_hot | 0.98 dB |
+| Loaded OTA unity-gain frequency | at least 250 MHz | 281.3 MHz | ss_hot | 13% |
+| Loop phase margin | at least 60 deg | 67.3 deg | ss_cold | 7.3 deg |
+| Least gain across a 0.5 Vppd output | at least 28 dB | 33.04 dB | ff_hot | 5.04 dB |
+| OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 5.03 nV/rtHz | ss_hot | |
 | Input offset sigma, 30 fixed seeds | at most 4 mV | 2.25 mV | tt | |
-| Common-mode loop phase margin | at least 60 deg | 74.0 deg | ss_cold | |
-| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.016 us | ss_hot, 1 us ramp | |
+| Common-mode loop phase margin | at least 60 deg | 76.7 deg | ss_cold | |
+| Bias settling after 1 us and 20 us ramps | at most 2 us | 0.017 us | ss_hot, 1 us ramp | |
 | Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner | |
-| Supply current | at most 2.5 mA at tt | 2.05 mA | tt | |
-| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.08 dB | tt | |
-| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.95 to 6.20 dB | ff_hot, ss_cold | |
-| -3 dB corner, tt | 18 to 22 MHz | 20.35 MHz | tt | |
-| -3 dB corner, every corner | 15 to 27 MHz | 17.27 to 21.10 MHz | ss_hot, ff_hot | |
-| Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.37 dB | ff, low passives | 0.37 dB |
-| Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.44 dB | fs, low passives | 2.44 dB |
-| Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 269.3 MHz | ss_cold, sample 23 | 8% |
-| Drawn OTA alone: DRC, LVS, loaded UGF | zero errors, match, at least 250 MHz | clean, match, 279.8 MHz | ss_hot | |
-| Loaded DC gain, stretch | at least 38 dB | 34.07 dB, missed | ff_hot | |
-| Model against transistors at 60 MHz | at most 0.5 dB | 0.010 dB | ss_cold | |
-| Loaded DC gain of the model | at least 33 dB | 34.09 dB | ff_hot | 1.09 dB |
-| Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -39.1 dBc, missed (-55.5 at tt) | ss_hot | |
+| Supply current | at most 2.5 mA at tt | 2.22 mA | tt | 11% |
+| Passband gain at 2 MHz, 0.5 Vppd out, tt | 5.52 to 6.52 dB | 6.09 dB | tt | |
+| Passband gain at 2 MHz, every corner | 5.0 to 6.8 dB | 5.95 to 6.21 dB | ff_hot, ss_cold | |
+| -3 dB corner, tt, default code | 18 to 22 MHz | 20.42 MHz | tt | |
+| -3 dB corner, every corner, default code | 15 to 27 MHz | 17.44 to 21.04 MHz | ss_hot, ff_hot | |
+| Output common mode under the tone, 0.9 and 0.8 V source common mode (project's own) | at most 30 mV | 13.4 mV | ss_cold, 0.8 V | |
+| Corner at the trimmed code, 12 points (project's own) | 19.4 to 20.6 MHz | 19.91 to 20.08 MHz | ff, high passives, 1.14 V, 85 C; ff_hot | |
+| Loop phase margin at the trimmed code, 12 points (project's own) | at least 60 deg | 66.7 deg | ss_cold | |
+| Largest step to a neighbouring code, 12 points (project's own) | at most 3% | 1.31% | ff, high passives, 1.14 V, 85 C | |
+| Loaded DC gain at 1.14 V, 85 C, every process | at least 33 dB | 33.35 dB | ff, low passives | 0.35 dB |
+| Least swing gain at 1.14 V, 85 C, every process | at least 28 dB | 30.96 dB | ff, low passives | 2.96 dB |
+| Loaded DC gain in 30 mismatch samples, ff, 1.14 V, 85 C | at least 33 dB | 33.11 dB | sample 8 | 0.11 dB |
+| Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 270.7 MHz | ss_cold, sample 23 | 8% |
+| Drawn OTA alone: DRC, LVS, loaded UGF | zero errors, match, at least 250 MHz | clean, match, 281.3 MHz | ss_hot | |
+| Loaded DC gain, stretch | at least 38 dB | 33.98 dB, missed | ff_hot | |
+| Model against transistors at 60 MHz | at most 0.5 dB | 0.020 dB | ss_cold | |
+| Loaded DC gain of the model (project's own) | at least 33 dB | 34.00 dB | ff_hot | 1.00 dB |
+| Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -42.3 dBc, missed (-55.5 at tt) | ss_hot | |
 
-Before the OTA was drawn, its schematic held 300 MHz of loaded UGF and 77.4 degrees of loop phase
-margin at the worst locked corner, against the 275 MHz that was kept for the layout. The
-extraction took 7% of the UGF and moved the loop's crossover from 25 to 20 MHz, and Cf was trimmed
-again on it. `make crossings` runs the blocks' shortest benches at the points where the range's
-extremes cross (slow and cold, fast and hot at the low supply, each process extreme with the
-opposite passives, sf and fs), outside CI, and every figure holds there on the extracted OTA. The
-tightest are the -3 dB corner, 15.36 MHz with fast devices, high passives, 85 C and 1.14 V and
-26.00 MHz with slow devices, low passives, -40 C and 1.32 V, and the loop phase margin, 62.8
-degrees at the latter. `doc/design_notes.rst` gives the crossings' table.
+The twelve points of the trim rows are the four corners, the five range corners and the three of
+`signoff/extremes.toml`. The trimmed code runs from 8 (fast devices, high passives, 85 C, 1.14 V)
+to 52 (slow devices, low passives, -40 C, 1.32 V). A code trimmed at 27 C moves the corner by
++6.5% at -40 C and -7.5% at 85 C at tt, so the 3% holds at the temperature of the trim.
+
+`make crossings` runs the blocks' shortest benches, the common mode under the tone and the trim
+search at the points where the range's extremes cross (slow and cold, fast and hot at the low
+supply, each process extreme with the opposite passives, sf and fs), outside CI, on the extracted
+OTA, and every figure holds there. The tightest are the untrimmed corner, 15.51 MHz with fast
+devices, high passives, 85 C and 1.14 V and 25.90 MHz with slow devices, low passives, -40 C and
+1.32 V, and the loop phase margin at the default code, 61.9 degrees at the latter.
+`doc/design_notes.rst` gives the crossings' figures.
 
 The model rows come from the `model` bench of `signoff/bblpf.toml`, which reads the extracted
 OTA's two-port and the other blocks at each corner, runs the SystemVerilog model
 (`model/bblpf.sv`) in Icarus Verilog and compares its closed-loop gain at 60 MHz with an AC run of
-the same netlists. `make linearity` sweeps the model's distortion over level and frequency at tt
+the same netlists. The model's HD3 overstates the transistors' (its swing term scales the whole
+transconductance by the incremental gain), which is recorded in `signoff/pending`. `make
+linearity` sweeps the model's distortion over level and frequency at tt
 (`characterization/linearity.txt`, outside CI).
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
