@@ -230,10 +230,11 @@ the vcmfb diode moves the error by 6 to 9 mV.
 At the four corners ``cm_err_mv`` comes from ``signoff sim signoff/bblpf.toml filter_tran
 --corner CORNER``, with ``--at vin_cm=0.8`` for the 0.8 V column, and ``pm_deg`` at 0.9 V from
 ``signoff sim signoff/bblpf.toml cm_loop --corner CORNER``. The crossings were run with the same
-benches from a scratch configuration modelled on ``characterization/crossings.toml``. The
+benches from a scratch configuration modelled on the crossing configurations. The
 ``cm_loop`` bench fixes the source common mode at 0.9 V, so the 0.8 V margins come from a scratch
 copy of it with the source common mode as a parameter. Every "before" figure is the first CMFB on
-the same benches.
+the same benches. These runs were made with the bank at code 27; the sign-off figures at the
+default code 26 are in the README (13.4 mV at most at the corners).
 
 The other rows hold at every corner (``signoff run signoff/bblpf.toml``). The supply current at tt
 rose from 2.05 to 2.22 mA, the CMFB now drawing about 380 uA. The narrower pairs load the outputs

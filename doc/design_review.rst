@@ -308,6 +308,19 @@ trim over mismatch samples, and added U1.
        with that stage.
      - ``bank_trim`` at slow devices, low passives, -40 C, 1.32 V in ``signoff/extremes.toml``
        (74.8 degrees at code 52); the second stage is on ``signoff/pending``
+   * - Z2
+     - Under the nominal 0.5 Vppd tone at ss_cold the output common mode peaks 33.9 mV from vocm
+       (window 30 mV), and with the source common mode at 0.8 V it averages 34.2 mV and peaks at
+       54.1 mV (17.4 mV with the tone off). The differential-difference pairs rectify the swing,
+       and no bench checked the common mode while a tone ran.
+     - medium
+     - ``filter_tran`` prints the common mode's largest distance from vocm under the tone. The CMFB
+       pairs are degenerated with rppd and narrower, a mirror folds the output-side current onto
+       vcmfb, and a replica pair sets the diode current (seven recorded attempts). The largest
+       error is 13.4 mV at the corners and 16.5 mV at the crossings, and the common-mode margin
+       rose at every corner.
+     - ``cm_error_under_tone`` at 0.9 and 0.8 V source common mode at every corner of
+       ``signoff/bblpf.toml`` and every crossing of ``make crossings``; ``tests/test_cm_error.py``
    * - Z3
      - Over 30 mismatch samples at ff, 1.14 V, 85 C, low passives, the loaded gain spans 33.14 to
        33.55 dB, 2.8 sigma above its 33 dB limit, and no row held that point with mismatch.
