@@ -525,35 +525,35 @@ gain with an AC run of the same netlists.
      - Model's loaded DC gain (dB)
      - HD3 at 2 MHz, 0.5 Vppd (dBc)
    * - tt
-     - -12.84
-     - -12.82
-     - 0.015
-     - 0.135
+     - -12.77
+     - -12.75
+     - 0.017
+     - 0.138
      - 36.37
      - -55.5
    * - ss_cold
-     - -14.46
-     - -14.44
-     - 0.018
-     - 0.138
+     - -14.39
+     - -14.37
+     - 0.020
+     - 0.141
      - 39.10
      - -53.0
    * - ss_hot
-     - -14.92
-     - -14.91
-     - 0.008
-     - 0.130
-     - 35.67
-     - -42.4
-   * - ff_hot
-     - -11.28
-     - -11.27
+     - -14.85
+     - -14.84
      - 0.010
-     - 0.128
+     - 0.133
+     - 35.67
+     - -42.3
+   * - ff_hot
+     - -11.20
+     - -11.19
+     - 0.012
+     - 0.131
      - 34.00
      - -50.4
 
-The CMFB's gates are worth 0.13 dB at 60 MHz, a quarter of the 0.5 dB budget (0.21 dB with the
+The CMFB's gates are worth 0.14 dB at 60 MHz, a quarter of the 0.5 dB budget (0.21 dB with the
 first CMFB's wider pairs). The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
 every corner, and the composite fault takes it to 21 to 25 dB.
 
