@@ -221,6 +221,12 @@ range:
      - 27.55 / 13.87 MHz
      - 61.5 / 93.0 deg
 
+.. figure:: figures/datasheet_bank.png
+   :width: 600
+
+   Corner and loop phase margin against the code at the four corners, every seventh code
+   (``make plots``, extracted OTA).
+
 A code holds the corner within 3% only at the temperature where it was trimmed. Code 28, trimmed
 at tt and 27 C, gives 21.24 MHz at -40 C (+6.5%) and 18.43 MHz at 85 C (-7.5%) (``bank_trim`` at
 tt). Trim again when the temperature moves by more than about 20 C.
@@ -231,7 +237,7 @@ Curves
 .. figure:: figures/datasheet_response.png
    :width: 600
 
-   Closed-loop response at the four corners (``make plots``, extracted OTA).
+   Closed-loop response at the four corners at the default code 26 (``make plots``, extracted OTA).
 
 .. figure:: figures/datasheet_swing.png
    :width: 600

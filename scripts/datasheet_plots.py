@@ -25,6 +25,7 @@ RUN_TIMEOUT = 900
 SOURCE_NOTE = "extracted OTA; bias, CMFB and network from their schematics (signoff sim)"
 SWING_TARGETS = tuple(round(-0.25 + 0.0125 * index, 4) for index in range(41))
 NOISE_SWEEP = "dec 20 10k 100meg"
+BANK_CODES = tuple(range(0, 64, 7))
 FIGURE_LIMIT = 100 * 1024
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -282,6 +283,51 @@ def startup_data():
     return data
 
 
+def bank_figures(text, bench):
+    """Figures that signoff sim printed for each corner and code, as {corner: {code: figures}}."""
+    found = {corner: {} for corner in CORNERS}
+    for line in text.splitlines():
+        head, separator, tail = line.partition(": ")
+        words = head.split()
+        if not separator or len(words) != 3 or words[0] != bench or not words[2].startswith("code="):
+            continue
+        if "ERROR" in tail or "ngspice:" in tail:
+            raise PlotError(f"signoff sim {bench} failed at {head}: {tail}")
+        figures = {}
+        for item in tail.split(", "):
+            name, _, value = item.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+        found[words[1]][round(float(words[2][len("code="):]))] = figures
+    for corner in CORNERS:
+        if sorted(found[corner]) != sorted(BANK_CODES):
+            raise PlotError(f"signoff sim {bench} printed codes {sorted(found[corner])} at {corner}")
+    return found
+
+
+def bank_data():
+    print("corner bank over its codes (filter_ac, ota_loop)", flush=True)
+    codes = ",".join(str(code) for code in BANK_CODES)
+    data = {}
+    for bench, name in (("filter_ac", "f3db_mhz"), ("ota_loop", "pm_deg")):
+        out = WORK / f"signoff.{bench}.bank"
+        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", str(JOBS),
+                   "--out", str(out.relative_to(ROOT)), "--at", f"code={codes}"]
+        print(f"running {' '.join(command)}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * RUN_TIMEOUT)
+        (WORK / f"signoff.{bench}.bank.log").write_text(result.stdout + result.stderr)
+        if result.returncode not in (0, 1):
+            raise PlotError(f"signoff sim {bench} exited with {result.returncode}")
+        found = bank_figures(result.stdout, bench)
+        for corner in CORNERS:
+            if any(name not in found[corner][code] for code in BANK_CODES):
+                raise PlotError(f"{bench} printed no {name} at {corner} for some code")
+            data.setdefault(corner, {})[name] = [found[corner][code][name] for code in BANK_CODES]
+    return data
+
+
 def save_small(figure, path):
     from PIL import Image
 
@@ -380,6 +426,27 @@ def draw_startup(plt, data):
     return figure
 
 
+def draw_bank(plt, data):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for corner in CORNERS:
+        upper.plot(BANK_CODES, data[corner]["f3db_mhz"], "o-", color=COLORS[corner], markersize=2.5,
+                   linewidth=1.1, label=corner)
+        lower.plot(BANK_CODES, data[corner]["pm_deg"], "o-", color=COLORS[corner], markersize=2.5,
+                   linewidth=1.1, label=corner)
+    upper.axhspan(19.4, 20.6, color="0.85", linewidth=0, label="19.4 to 20.6 MHz")
+    lower.axhline(60, color="k", linestyle="--", linewidth=0.8, label="60 deg")
+    upper.set_ylabel("-3 dB corner (MHz)", fontsize=8)
+    lower.set_ylabel("Loop phase margin (deg)", fontsize=8)
+    lower.set_xlabel("Code on code5 to code0")
+    lower.set_xlim(0, 63)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6.5)
+    titled(upper, "Corner bank: corner and loop phase margin against the code")
+    figure.tight_layout()
+    return figure
+
+
 def main():
     started = time.monotonic()
     import matplotlib
@@ -391,7 +458,8 @@ def main():
     plots = (("datasheet_response.png", response_data, draw_response),
              ("datasheet_swing.png", swing_data, draw_swing),
              ("datasheet_noise.png", noise_data, draw_noise),
-             ("datasheet_startup.png", startup_data, draw_startup))
+             ("datasheet_startup.png", startup_data, draw_startup),
+             ("datasheet_bank.png", bank_data, draw_bank))
     for name, gather, draw in plots:
         figure = draw(plt, gather())
         save_small(figure, FIGURES / name)
