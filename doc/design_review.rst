@@ -293,7 +293,7 @@ trim over mismatch samples, and added U1.
      - high
      - The bank spans 0.34 to 1.85 times, sized on simulated corners at both crossings in three
        recorded attempts, since the sensitivity falls to about 0.3 towards code 0. The phase margin
-       is held at the code that the trim picks (65.8 degrees or more at every point), and the
+       is held at the code that the trim picks (66.7 degrees or more at every point), and the
        datasheet gives it at codes 0 and 63.
      - ``bank_trim`` rows (tuned corner, phase margin, step) at the four corners of
        ``signoff/bblpf.toml``, the five of ``signoff/range.toml`` and the three of
@@ -307,7 +307,7 @@ trim over mismatch samples, and added U1.
        so 18 ps or less for every branch). The second stage's loops at the crossings stay open
        with that stage.
      - ``bank_trim`` at slow devices, low passives, -40 C, 1.32 V in ``signoff/extremes.toml``
-       (74.8 degrees at code 52); the second stage is on ``signoff/pending``
+       (75.2 degrees at code 52); the second stage is on ``signoff/pending``
    * - Z2
      - Under the nominal 0.5 Vppd tone at ss_cold the output common mode peaks 33.9 mV from vocm
        (window 30 mV), and with the source common mode at 0.8 V it averages 34.2 mV and peaks at
@@ -326,7 +326,7 @@ trim over mismatch samples, and added U1.
        33.55 dB, 2.8 sigma above its 33 dB limit, and no row held that point with mismatch.
      - low
      - A row of the loaded gain in every one of 30 mismatch samples at that point.
-     - ``range_dc_gain_mismatch`` in ``signoff/range.toml`` (33.14 dB least, sample 8)
+     - ``range_dc_gain_mismatch`` in ``signoff/range.toml`` (33.11 dB least, sample 8)
    * - Z4
      - In a configuration of kind models, a row simulated on a cell's extracted netlist is printed
        as met on the schematic, and values.csv names its netlist schematic, although the run used
