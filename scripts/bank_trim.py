@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from model_bench import FAILURE, KIT_INIT, BenchError, bench_deck, figures  # noqa: E402
+from model_bench import KIT_INIT, BenchError, bench_deck, figures, run_deck  # noqa: E402
 
 TARGET_MHZ = 20.0
 FIRST_CODE = 0
@@ -159,21 +159,13 @@ def trim_deck(bench, header, netlist, code, temperature=None):
 
 def run(name, text, folder, code, temperature):
     """Run one deck and return its output once the code and temperature are confirmed."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if FAILURE.search(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{deck.name} failed: {(bad or log.split(chr(10))[-5:])[0].strip()}")
-    ran_code, ran_temperature = read_code(done.stdout), read_temperature(done.stdout)
+    output = run_deck(name, text, folder, bench="bank trim")
+    ran_code, ran_temperature = read_code(output), read_temperature(output)
     if ran_code != code:
-        raise BenchError(f"{deck.name} ran code {ran_code} instead of {code}")
+        raise BenchError(f"{name}.sp ran code {ran_code} instead of {code}")
     if abs(ran_temperature - temperature) > 0.01:
-        raise BenchError(f"{deck.name} ran at {ran_temperature:g} C instead of {temperature:g} C")
-    return done.stdout
+        raise BenchError(f"{name}.sp ran at {ran_temperature:g} C instead of {temperature:g} C")
+    return output
 
 
 class Filter:

@@ -60,21 +60,26 @@ def printed_values(text):
     return found
 
 
+def line_figures(tail, bench, where):
+    """The figures of one line that signoff sim printed after 'BENCH CORNER: ', as {name: number}."""
+    if "ERROR" in tail or "ngspice:" in tail:
+        raise PlotError(f"signoff sim {bench} failed at {where}: {tail}")
+    figures = {}
+    for item in tail.split(", "):
+        name, _, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return figures
+
+
 def signoff_figures(text, bench, corner):
     """The figures that signoff sim printed for one corner, as {name: number}."""
     for line in text.splitlines():
         head, separator, tail = line.partition(": ")
         if separator and head.split()[:2] == [bench, corner]:
-            if "ERROR" in tail or "ngspice:" in tail:
-                raise PlotError(f"signoff sim {bench} failed at {corner}: {tail}")
-            figures = {}
-            for item in tail.split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    pass
-            return figures
+            return line_figures(tail, bench, corner)
     raise PlotError(f"signoff sim printed no figures for {bench} at {corner}")
 
 
@@ -291,16 +296,7 @@ def bank_figures(text, bench):
         words = head.split()
         if not separator or len(words) != 3 or words[0] != bench or not words[2].startswith("code="):
             continue
-        if "ERROR" in tail or "ngspice:" in tail:
-            raise PlotError(f"signoff sim {bench} failed at {head}: {tail}")
-        figures = {}
-        for item in tail.split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-        found[words[1]][round(float(words[2][len("code="):]))] = figures
+        found[words[1]][round(float(words[2][len("code="):]))] = line_figures(tail, bench, head)
     for corner in CORNERS:
         if sorted(found[corner]) != sorted(BANK_CODES):
             raise PlotError(f"signoff sim {bench} printed codes {sorted(found[corner])} at {corner}")

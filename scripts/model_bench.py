@@ -30,11 +30,11 @@ class BenchError(Exception):
 
 # Simulator runs
 
-def run_deck(name, text, folder):
+def run_deck(name, text, folder, bench="model bench"):
     """Run one ngspice deck in the bench folder and return its standard output."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    print(f"model bench: running {deck.name}", flush=True)
+    print(f"{bench}: running {deck.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
     log = done.stdout + done.stderr
