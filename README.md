@@ -160,8 +160,9 @@ make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone, which also installs the packages, took 176 s on an 8-core machine,
-and every configuration gave `SIGNOFF PASS`.
+`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 330 s
+on an 8-core machine (195 tests passed), and every configuration gave `SIGNOFF PASS`. `make
+crossings`, outside CI, took 190 s there.
 
 Outside CI, `make crossings` runs the range's crossing points, `make characterize` the
 composite-transistor characterization, `make uniform` the comparison with a uniform device of equal
