@@ -449,7 +449,9 @@ low passives). The least margins are 33.35 dB of loaded gain and 30.96 dB across
 margin and 75.3 degrees of common-mode margin (ss, -40 C, 1.32 V, low passives), and 16.5 mV of
 common-mode error under the tone at a 0.8 V source common mode at that point. At the trimmed codes
 (8 to 52) the corner lies within 19.91 to 20.11 MHz, the phase margin is 67.0 degrees or more and
-the largest step 1.33%.
+the largest step 1.33%. A scratch configuration with the same rows at tt, sf and fs with high
+passives, 1.14 V and 85 C, the points at that supply and temperature that no configuration holds,
+held every row too (least loaded gain 33.93 dB and untrimmed corner 15.92 MHz, both at fs).
 
 Layout
 ------
