@@ -25,13 +25,13 @@ xrf_p8 rf_p7 voutp vss rppd w=1u l=18.22u b=0 ; 4.75 kOhm segment
 * bottom plate carries the larger capacitance to substrate, which the OTA output drives more
 * easily than vxp tolerates. Each switch sits between its branch and vxp, where the voltage barely
 * moves, so its on-resistance does not follow the signal. Its gate is at vss when on, which gives
-* the same V_SG at every code. Switches are 1.5 um of width a unit, 5 kOhm at ss, -40 C, 1.32 V
-* with vxp at 0.8 V, so every branch keeps a time constant of 18 ps or less.
+* the same V_SG at every code. Each switch has 1.5 um of width for every unit of its branch, 5 kOhm
+* a unit at ss, -40 C, 1.32 V with vxp at 0.8 V, so every branch's time constant is 18 ps or less.
 * A weak NMOS on the same gate holds an open branch at vss. Left floating, the branch node made
 * the operating point fail in some mismatch samples, and in silicon it would drift with leakage.
 * A keeper of minimum length grounds the open branches' MIM at the loop's crossover and cost 1.5%
 * of the loaded UGF, so it is long.
-xcf_p vxp voutp cap_cmim w=1.5u l=1.5u m=14 ; fixed 51 fF, 0.34 times the untrimmed 0.15 pF, so the fast, hot, high-passive point reaches 20 MHz near code 9
+xcf_p vxp voutp cap_cmim w=1.5u l=1.5u m=14 ; fixed 51 fF, 0.34 times the untrimmed 0.15 pF, so the fast, hot, high-passive point reaches 20 MHz near code 8
 xcb_p0 bank_p0 voutp cap_cmim w=1.5u l=1.5u m=1 ; bit 0, one unit moves the corner by 1.5% or less
 xcb_p1 bank_p1 voutp cap_cmim w=1.5u l=1.5u m=2 ; bit 1
 xcb_p2 bank_p2 voutp cap_cmim w=1.5u l=1.5u m=4 ; bit 2
