@@ -83,22 +83,22 @@ def signoff_figures(text, bench, corner):
     raise PlotError(f"signoff sim printed no figures for {bench} at {corner}")
 
 
-def simulate(bench, at=()):
-    """Run one bench at every corner through signoff, into a folder of our own."""
-    out = WORK / f"signoff.{bench}"
+def run_sim(bench, at=(), name=None, timeout=RUN_TIMEOUT):
+    """Run one bench at every corner through signoff, into a folder of our own, and return its output."""
+    name = name or bench
+    out = WORK / f"signoff.{name}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", str(JOBS),
                "--out", str(out.relative_to(ROOT))]
     for setting in at:
         command += ["--at", setting]
     print(f"running {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    (WORK / f"signoff.{bench}.log").write_text(result.stdout + result.stderr)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    (WORK / f"signoff.{name}.log").write_text(result.stdout + result.stderr)
     lines = result.stdout.splitlines()
     unmeasured = [line for line in lines if line.startswith("row ") and ", not measured" in line]
     if unmeasured or result.returncode not in (0, 1):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise PlotError(f"signoff sim {bench} exited with {result.returncode}")
-    figures = {corner: signoff_figures(result.stdout, bench, corner) for corner in CORNERS}
 
     # Accept exit 1 when every figure was measured, because --corner also judges a row kept to tt
     # (the corner_freq_tt row) at the other corners and reports it missed there.
@@ -107,7 +107,12 @@ def simulate(bench, at=()):
         for line in lines:
             if line.startswith("row ") and ", missed" in line:
                 print(f"    {line}", flush=True)
-    return out, figures
+    return out, result.stdout
+
+
+def simulate(bench, at=()):
+    out, text = run_sim(bench, at)
+    return out, {corner: signoff_figures(text, bench, corner) for corner in CORNERS}
 
 
 def insert_before_end(text, lines):
@@ -308,15 +313,8 @@ def bank_data():
     codes = ",".join(str(code) for code in BANK_CODES)
     data = {}
     for bench, name in (("filter_ac", "f3db_mhz"), ("ota_loop", "pm_deg")):
-        out = WORK / f"signoff.{bench}.bank"
-        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", str(JOBS),
-                   "--out", str(out.relative_to(ROOT)), "--at", f"code={codes}"]
-        print(f"running {' '.join(command)}", flush=True)
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * RUN_TIMEOUT)
-        (WORK / f"signoff.{bench}.bank.log").write_text(result.stdout + result.stderr)
-        if result.returncode not in (0, 1):
-            raise PlotError(f"signoff sim {bench} exited with {result.returncode}")
-        found = bank_figures(result.stdout, bench)
+        _, text = run_sim(bench, [f"code={codes}"], f"{bench}.bank", 4 * RUN_TIMEOUT)
+        found = bank_figures(text, bench)
         for corner in CORNERS:
             if any(name not in found[corner][code] for code in BANK_CODES):
                 raise PlotError(f"{bench} printed no {name} at {corner} for some code")
