@@ -5,13 +5,16 @@
 // Differential half circuit: every voltage is half the differential one, every admittance per side.
 module bblpf_model (
   input logic clock,
+  input logic [5:0] code,
   input real vin_diff,
   output real vout_diff
 );
   localparam real pi = 3.14159265358979323846;
 
-  // network
+  // network, with its capacitances at the reference code and their change with the code
   real rs, rin, rf, cf, cx, co;
+  real code_ref, cf_slope, cf_curve, cx_slope, cx_curve, co_slope, co_curve;
+  logic [5:0] code_applied;
 
   // OTA two-port
   real gm0, gm_pole_hz, gin, cin, gout, cout, gfb, cfb;
@@ -70,6 +73,32 @@ module bblpf_model (
     return z ^ (z >> 31);
   endfunction
 
+  function automatic real optional(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      value = 0.0;
+    return value;
+  endfunction
+
+  // capacitance at a code, quadratic about the reference code
+  function automatic real at_code(input real value, input real slope, input real curve, input logic [5:0] setting);
+    real offset;
+    offset = real'(setting) - code_ref;
+    return value + slope * offset + curve * offset * offset;
+  endfunction
+
+  // sum the admittances on X and O at a code
+  task automatic set_network(input logic [5:0] setting);
+    g_source = 1.0 / (rs + rin);
+    g_feedback = 1.0 / rf + gfb;
+    c_feedback = at_code(cf, cf_slope, cf_curve, setting) + cfb;
+    g_x = g_source + gin + g_feedback;
+    c_x = at_code(cx, cx_slope, cx_curve, setting) + cin + c_feedback;
+    g_o = gout + g_feedback;
+    c_o = at_code(co, co_slope, co_curve, setting) + cout + c_feedback;
+    code_applied = setting;
+  endtask
+
   function automatic real swing_factor(input real v_out_half);
     real vod;
     vod = 2.0 * v_out_half;
@@ -96,21 +125,19 @@ module bblpf_model (
     vos = required("vos");
     vn = required("vn");
     step = required("step");
+    code_ref = optional("code_ref");
+    cf_slope = optional("cf_slope");
+    cf_curve = optional("cf_curve");
+    cx_slope = optional("cx_slope");
+    cx_curve = optional("cx_curve");
+    co_slope = optional("co_slope");
+    co_curve = optional("co_curve");
     if (!$value$plusargs("gm_pole_hz=%f", gm_pole_hz))
       gm_pole_hz = 0.0;
     if (!$value$plusargs("seed=%d", seed))
       $fatal(1, "bblpf_model: missing +seed");
     if (step <= 0.0 || rs + rin <= 0.0 || rf <= 0.0 || gm_pole_hz < 0.0 || vn < 0.0)
       $fatal(1, "bblpf_model: step, rs + rin and rf must be positive, gm_pole_hz and vn not negative");
-
-    // sum the admittances on X and O
-    g_source = 1.0 / (rs + rin);
-    g_feedback = 1.0 / rf + gfb;
-    c_feedback = cf + cfb;
-    g_x = g_source + gin + g_feedback;
-    c_x = cx + cin + c_feedback;
-    g_o = gout + g_feedback;
-    c_o = co + cout + c_feedback;
 
     // discretize the transconductance pole
     rate = 2.0 / step;
@@ -138,6 +165,13 @@ module bblpf_model (
   //   O: c_o dv_o/dt - c_feedback dv_x/dt = g_feedback v_x - g_o v_o - swing i_gm
   //   i_gm + di_gm/dt / (2 pi gm_pole_hz) = gm0 (v_x + v_error)
   always @(posedge clock) begin
+    // Take a new code at this step. The node voltages carry over, which the bank's switches do
+    // not exactly do, because a branch that closes shares its charge.
+    if ($isunknown(code))
+      $fatal(1, "bblpf_model: the code is unknown at %t", $realtime);
+    if (code !== code_applied)
+      set_network(code);
+
     // take the source and the OTA input error at the new point
     v_in_new = vin_diff / 2.0;
     v_error_new = (vos + noise_sigma * gaussian()) / 2.0;
@@ -181,10 +215,12 @@ module bblpf_bench;
   string out_path;
 
   logic clock = 1'b0;
+  logic [5:0] code;
   real vin_diff = 0.0;
   real vout_diff;
+  int code_value;
 
-  bblpf_model model (.clock(clock), .vin_diff(vin_diff), .vout_diff(vout_diff));
+  bblpf_model model (.clock(clock), .code(code), .vin_diff(vin_diff), .vout_diff(vout_diff));
 
   function automatic real required(input string name);
     real value;
@@ -205,6 +241,11 @@ module bblpf_bench;
       $fatal(1, "bblpf_bench: missing +cycles");
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "bblpf_bench: missing +out");
+    if (!$value$plusargs("code=%d", code_value) && !$value$plusargs("code_ref=%d", code_value))
+      code_value = 0;
+    if (code_value < 0 || code_value > 63)
+      $fatal(1, "bblpf_bench: code %0d is outside 0 to 63", code_value);
+    code = code_value[5:0];
 
     // check that the step divides the period
     steps_per_period = $rtoi(1.0 / (freq * step) + 0.5);

@@ -16,11 +16,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 HIGH_HZ = 60e6
+CORNER_HZ = 20e6
 LOW_HZ = 1e3
 LOAD_FARADS = 2e-12
 SWING_POINT = re.compile(r"^swing point at (\S+) V: gain (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RESULT = re.compile(r"^result (\w+) (\S+) (\S+) (\S+)$")
+DEFAULT_CODE = re.compile(r"(?m)^\.param code=(\d+)\s*$")
+LAST_CODE = 63
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small", re.IGNORECASE)
 
 
@@ -76,14 +79,25 @@ def figures(text):
     return found
 
 
-def bench_deck(bench, header, netlist, extra=""):
-    """A project bench with its includes written out, on the corner's header and netlist."""
+def bench_deck(bench, header, netlist, after_code=""):
+    """A project bench with its includes written out, on the corner's header and netlist.
+
+    after_code follows the code include: ngspice keeps a deck's last .param, so a code set
+    ahead of that include would be overridden silently.
+    """
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     text = re.sub(r"(?m)^\.include\s+\.\./cells/bblpf\.spice\s*$",
                   f".include {header}\n.include {netlist}\n.include {ROOT}/cells/bblpf.spice", text)
+    text, count = re.subn(r"(?m)^\.include\s+lib/code\.inc\s*$",
+                          lambda match: f".include {ROOT}/benches/lib/code.inc\n{after_code}", text)
+    if count != 1:
+        raise BenchError(f"{bench}.sp includes lib/code.inc {count} times")
     text = re.sub(r"(?m)^\.include\s+(lib/\S+)\s*$", lambda match: f".include {ROOT}/benches/{match[1]}", text)
-    title, body = text.split("\n", 1)
-    return f"{title}\n{extra}\n{body}"
+    return text
+
+
+def at_code(code):
+    return f".param code={code}"
 
 
 # Operating point and small-signal decks
@@ -104,9 +118,9 @@ def ac_lines(run, sources, probes):
     return lines
 
 
-def operating_point(header, netlist, folder):
+def operating_point(header, netlist, folder, code):
     text = head(header, netlist, "Filter operating point") + "\n".join([
-        f".include {ROOT}/benches/lib/code.inc", f".include {ROOT}/benches/lib/filter_probed.inc",
+        f".include {ROOT}/benches/lib/code.inc", at_code(code), f".include {ROOT}/benches/lib/filter_probed.inc",
         f".include {ROOT}/benches/lib/stimulus.inc",
         ".param vdiff=0 vos_series=0", "vsupply vdd 0 dc {vdd}", ".control", "set num_threads=1",
         f".include {ROOT}/benches/lib/bias_check.ctl",
@@ -160,11 +174,33 @@ def cmfb_load(header, netlist, point, folder):
     return {frequency: value for (_, frequency), value in found.items()}
 
 
-def network(header, netlist, point, folder):
+def default_code():
+    """The bank code that the project's benches apply unless a run sets another."""
+    found = DEFAULT_CODE.findall((ROOT / "benches/lib/code.inc").read_text())
+    if len(found) != 1:
+        raise BenchError("benches/lib/code.inc sets no single default code")
+    return int(found[0])
+
+
+def bench_code():
+    """The code of this run: SIGNOFF_CODE when the run sets one, else the default."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        return default_code()
+    try:
+        code = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_CODE = {text!r} is not a number") from None
+    if code != int(code) or not 0 <= code <= LAST_CODE:
+        raise BenchError(f"SIGNOFF_CODE = {text!r} is not a code from 0 to {LAST_CODE}")
+    return int(code)
+
+
+def network(header, netlist, point, folder, code):
     """Half-circuit Y matrix of the input and feedback network over its input, vx and output nodes."""
     nodes = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("outp", "outn")}
     pins = {"in": ("vinp", "vinn"), "x": ("vxp", "vxn"), "o": ("voutp", "voutn")}
-    lines = ["vsupply vdd 0 dc {vdd}", f".include {ROOT}/benches/lib/code.inc",
+    lines = ["vsupply vdd 0 dc {vdd}", f".include {ROOT}/benches/lib/code.inc", f".param code={code}",
              "xnet net_vinp net_vinn net_vxp net_vxn net_voutp net_voutn vdd 0 code5 code4 code3 code2 code1 code0 rcnet"]
     for node, (positive, negative) in pins.items():
         for pin, level in ((positive, nodes[node][0]), (negative, nodes[node][1])):
@@ -176,27 +212,27 @@ def network(header, netlist, point, folder):
         control += ac_lines(node, [(f"vdrive_{positive}", 0), (f"vdrive_{negative}", 180)], probes)
     text = head(header, netlist, "Network admittance") + "\n".join(
         lines + [".control", "set num_threads=1", "op"] + control + [".endc", ".end", ""])
-    found = results(run_deck("network", text, folder), 18)
+    found = results(run_deck(f"network_code{code}", text, folder), 18)
     return {(row, column): {frequency: value for (key, frequency), value in found.items() if key == f"y{row}_{column}"}
             for row in pins for column in pins}
 
 
-def transistor_gain(header, netlist, folder):
-    """Closed-loop gain of the whole filter at 2 MHz and 60 MHz, input pins to outputs."""
-    text = bench_deck("filter_ac", header, netlist)
+def transistor_gain(header, netlist, folder, code, frequencies=(2e6, HIGH_HZ)):
+    """Closed-loop gain of the whole filter at each frequency, input pins to outputs."""
+    text = bench_deck("filter_ac", header, netlist, at_code(code))
     lines = [".control", "set num_threads=1", "op"]
-    for frequency in (2e6, HIGH_HZ):
+    for frequency in frequencies:
         lines += [f"ac lin 1 {frequency:g} {frequency:g}", "let response = (v(voutp) - v(voutn))/(v(vinp) - v(vinn))",
                   "let real_part = real(response)", "let imag_part = imag(response)",
                   f"echo result gain {frequency:g} $&real_part $&imag_part"]
     text = text[:text.index(".control")] + "\n".join(lines + [".endc", ".end", ""])
-    found = results(run_deck("transistors", text, folder), 2)
+    found = results(run_deck(f"transistors_code{code}", text, folder), len(frequencies))
     return {frequency: value for (_, frequency), value in found.items()}
 
 
-def swing_points(header, netlist, folder):
+def swing_points(header, netlist, folder, code):
     """Loaded gain of the OTA at each output of the project's DC sweep."""
-    out = run_deck("swing", bench_deck("ota_swing", header, netlist), folder)
+    out = run_deck("swing", bench_deck("ota_swing", header, netlist, at_code(code)), folder)
     points = []
     for line in out.split("\n"):
         match = SWING_POINT.match(line.strip())
@@ -207,9 +243,9 @@ def swing_points(header, netlist, folder):
     return points
 
 
-def offset_and_noise(header, netlist, folder):
-    offset = figures(run_deck("offset", bench_deck("offset", header, netlist), folder))
-    run_deck("noise", bench_deck("ota_noise", header, netlist), folder)
+def offset_and_noise(header, netlist, folder, code):
+    offset = figures(run_deck("offset", bench_deck("offset", header, netlist, at_code(code)), folder))
+    run_deck("noise", bench_deck("ota_noise", header, netlist, at_code(code)), folder)
     done = subprocess.run([sys.executable, str(ROOT / "scripts/noise_sum.py"), "--raw", str(folder / "noise.raw")],
                           capture_output=True, text=True)
     noise = figures(done.stdout)
@@ -245,6 +281,33 @@ def gm_pole(gm_low, gm_high, frequency):
     return frequency / math.tan(lag)
 
 
+def capacitances(net):
+    """Feedback capacitance and the capacitances from X and O to ground of a network's Y matrix at 60 MHz."""
+    high = {key: value[HIGH_HZ] for key, value in net.items()}
+    omega = 2 * math.pi * HIGH_HZ
+    return {
+        "cf": -high[("x", "o")].imag / omega,
+        "cx": (high[("x", "x")] + high[("x", "in")] + high[("x", "o")]).imag / omega,
+        "co": (high[("o", "o")] + high[("o", "x")] + high[("o", "in")]).imag / omega,
+    }
+
+
+def code_law(values):
+    """Slope and curve of a quadratic in the code through three (code, value) points, about the middle one.
+
+    Returns {"slope": ..., "curve": ...} with value(code) = middle + slope d + curve d^2, d = code - middle code.
+    """
+    if len(values) != 3:
+        raise BenchError(f"a code law takes three codes, got {len(values)}")
+    (low, v_low), (middle, v_middle), (high, v_high) = sorted(values)
+    if not low < middle < high:
+        raise BenchError(f"codes {low}, {middle} and {high} do not rise strictly")
+    below, above = low - middle, high - middle
+    curve = ((v_high - v_middle) / above - (v_low - v_middle) / below) / (above - below)
+    slope = (v_high - v_middle) / above - curve * above
+    return {"slope": slope, "curve": curve}
+
+
 def model_parameters(ota, cmfb, net, vos, vn):
     low = pi_model(ota["y11"][LOW_HZ], ota["y12"][LOW_HZ], ota["y21"][LOW_HZ], ota["y22"][LOW_HZ], LOW_HZ)
     high = pi_model(ota["y11"][HIGH_HZ], ota["y12"][HIGH_HZ], ota["y21"][HIGH_HZ], ota["y22"][HIGH_HZ], HIGH_HZ)
@@ -254,15 +317,14 @@ def model_parameters(ota, cmfb, net, vos, vn):
     gm0 = low["gm"][0]
     gm_high = ota["y21"][HIGH_HZ] - ota["y12"][HIGH_HZ]
     net_low = {key: value[LOW_HZ] for key, value in net.items()}
-    net_high = {key: value[HIGH_HZ] for key, value in net.items()}
+    shunts = capacitances(net)
     params = {
         "rs": 0.0,
         "rin": 1 / -net_low[("x", "in")].real,
         "rf": 1 / -net_low[("x", "o")].real,
-        "cf": -net_high[("x", "o")].imag / omega,
-        "cx": (net_high[("x", "x")] + net_high[("x", "in")] + net_high[("x", "o")]).imag / omega,
-        "co": (net_high[("o", "o")] + net_high[("o", "x")] + net_high[("o", "in")]).imag / omega
-              + LOAD_FARADS + cmfb[HIGH_HZ].imag / omega,
+        "cf": shunts["cf"],
+        "cx": shunts["cx"],
+        "co": shunts["co"] + LOAD_FARADS + cmfb[HIGH_HZ].imag / omega,
         "gm0": gm0,
         "gm_pole_hz": gm_pole(gm0, gm_high, HIGH_HZ),
         "gin": low["in"][0],
@@ -278,6 +340,29 @@ def model_parameters(ota, cmfb, net, vos, vn):
 
 
 # Model runs
+
+def worst_code_error(model_db, transistors_db):
+    """Largest absolute difference between the model's and the transistors' gain over the codes of both."""
+    if not model_db or set(model_db) != set(transistors_db):
+        raise BenchError(f"codes differ: model {sorted(model_db)}, transistors {sorted(transistors_db)}")
+    return max(abs(model_db[code] - transistors_db[code]) for code in model_db)
+
+
+def code_ends(params, header, netlist, folder):
+    """Model and transistor gain at the corner frequency at the bank's first and last code, in dB."""
+    import model_run
+    import tone
+
+    model_db, transistors_db = {}, {}
+    for code in (0, LAST_CODE):
+        quiet = dict(params, vn=0.0, code=code)
+        model_db[code] = tone.gain(*model_run.run(quiet, CORNER_HZ, 0.1, 10, 300e-9, 10e-12), CORNER_HZ)[0]
+        response = transistor_gain(header, netlist, folder, code, frequencies=(CORNER_HZ,))[CORNER_HZ]
+        transistors_db[code] = 20 * math.log10(abs(response))
+        print(f"model bench: code {code}: model {model_db[code]:.3f} dB, transistors {transistors_db[code]:.3f} dB "
+              f"at {CORNER_HZ / 1e6:g} MHz", flush=True)
+    return model_db, transistors_db
+
 
 def evaluate(params, cmfb, reference):
     """Run the model at 60 MHz, with and without the CMFB's load, and at 2 MHz for HD3."""
@@ -318,18 +403,26 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT_INIT, folder / ".spiceinit")
     try:
-        point = operating_point(header, netlist, folder)
+        code, reference_code = bench_code(), default_code()
+        point = operating_point(header, netlist, folder, code)
         ota = ota_twoport(header, netlist, point, folder)
         cmfb = cmfb_load(header, netlist, point, folder)
-        net = network(header, netlist, point, folder)
-        reference = transistor_gain(header, netlist, folder)
-        a1, a2, _ = fit_swing(swing_points(header, netlist, folder))
-        vos, vn = offset_and_noise(header, netlist, folder)
-        params = model_parameters(ota, cmfb, net, vos, vn)
-        params.update(a1=a1, a2=a2)
+
+        # read the network at the default code and at both ends of the bank
+        nets = {bank: network(header, netlist, point, folder, bank) for bank in (0, reference_code, LAST_CODE)}
+        reference = transistor_gain(header, netlist, folder, code)
+        a1, a2, _ = fit_swing(swing_points(header, netlist, folder, code))
+        vos, vn = offset_and_noise(header, netlist, folder, code)
+        params = model_parameters(ota, cmfb, nets[reference_code], vos, vn)
+        params.update(a1=a1, a2=a2, code=code, code_ref=reference_code)
+        for name in ("cf", "cx", "co"):
+            law = code_law([(bank, capacitances(net)[name]) for bank, net in nets.items()])
+            params.update({f"{name}_slope": law["slope"], f"{name}_curve": law["curve"]})
         (folder / "model.params").write_text("".join(f"{name} = {float(value)!r}\n" for name, value in params.items()))
         print(f"model bench: parameters in {folder / 'model.params'}")
         report = evaluate(params, cmfb, reference)
+        model_db, transistors_db = code_ends(params, header, netlist, folder)
+        report["code_err_db"] = worst_code_error(model_db, transistors_db)
     except Exception as error:
         print(f"model bench: {type(error).__name__}: {error}")
         return 1

@@ -24,9 +24,17 @@ PARAMETERS = {
     "rs": "source resistance, Ohm",
     "rin": "input resistor, Ohm",
     "rf": "feedback resistor, Ohm",
-    "cf": "feedback capacitor, F",
-    "cx": "network capacitance from X to ground, F",
-    "co": "load, CMFB and network capacitance from O to ground, F",
+    "cf": "feedback capacitor at the reference code, F",
+    "cx": "network capacitance from X to ground at the reference code, F",
+    "co": "load, CMFB and network capacitance from O to ground at the reference code, F",
+    "code": "bank code that the run applies, 0 to 63",
+    "code_ref": "bank code at which cf, cx and co hold, 0 to 63",
+    "cf_slope": "change of cf a code step, F",
+    "cf_curve": "change of cf a code step squared, F",
+    "cx_slope": "change of cx a code step, F",
+    "cx_curve": "change of cx a code step squared, F",
+    "co_slope": "change of co a code step, F",
+    "co_curve": "change of co a code step squared, F",
     "gm0": "OTA transconductance at DC, S",
     "gm_pole_hz": "transconductance pole, Hz, 0 for none",
     "gin": "OTA input conductance, S",
@@ -41,7 +49,9 @@ PARAMETERS = {
     "vn": "white input noise density, differential V/rtHz",
     "vin_dc": "DC added to the input sine, differential V",
 }
-OPTIONAL = {"gm_pole_hz": 0.0, "vin_dc": 0.0}
+OPTIONAL = {"gm_pole_hz": 0.0, "vin_dc": 0.0, "code_ref": 0.0, "cf_slope": 0.0, "cf_curve": 0.0,
+            "cx_slope": 0.0, "cx_curve": 0.0, "co_slope": 0.0, "co_curve": 0.0}
+CODES = 64
 
 # An output beyond this many volts means the integration ran away.
 RUNAWAY_VOLTS = 100.0
@@ -62,7 +72,7 @@ def check_params(params):
     unknown = sorted(set(params) - set(PARAMETERS))
     if unknown:
         raise ModelError(f"unknown parameter {', '.join(unknown)}")
-    missing = sorted(set(PARAMETERS) - set(params) - set(OPTIONAL))
+    missing = sorted(set(PARAMETERS) - set(params) - set(OPTIONAL) - {"code"})
     if missing:
         raise ModelError(f"missing parameter {', '.join(missing)}")
     checked = dict(OPTIONAL)
@@ -79,6 +89,12 @@ def check_params(params):
         raise ModelError("rs + rin and rf must be positive")
     if checked["gm_pole_hz"] < 0 or checked["vn"] < 0:
         raise ModelError("gm_pole_hz and vn must not be negative")
+
+    # run at the reference code unless told otherwise
+    checked.setdefault("code", checked["code_ref"])
+    for name in ("code", "code_ref"):
+        if checked[name] != int(checked[name]) or not 0 <= checked[name] < CODES:
+            raise ModelError(f"{name} = {checked[name]:g} is not a whole number from 0 to {CODES - 1}")
     return checked
 
 

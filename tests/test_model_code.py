@@ -1,0 +1,81 @@
+"""The model's bank code, from the network's capacitances to the closed-loop gain"""
+
+import math
+import os
+import sys
+
+import pytest
+
+import spice
+
+sys.path.insert(0, str(spice.ROOT / "scripts"))
+sys.path.insert(0, str(spice.ROOT / "tests"))
+import model_bench  # noqa: E402
+import model_run  # noqa: E402
+import tone  # noqa: E402
+from test_model import QUIET, closed_gain  # noqa: E402
+
+CORNER_HZ = 20e6
+
+
+@pytest.mark.parametrize("slope, curve", [(3.6e-15, 0.0), (-2e-15, 4e-18), (1e-15, -5e-18)])
+def test_code_law_returns_a_known_quadratic(slope, curve):
+    print(f"fitting a quadratic of slope {slope:g} and curve {curve:g} about code 26")
+    points = [(code, 0.14e-12 + slope * (code - 26) + curve * (code - 26) ** 2) for code in (63, 0, 26)]
+    law = model_bench.code_law(points)
+    print(law)
+    assert law["slope"] == pytest.approx(slope, rel=1e-9, abs=1e-27)
+    assert law["curve"] == pytest.approx(curve, rel=1e-9, abs=1e-27)
+
+
+def test_code_law_refuses_two_points_or_repeated_codes():
+    print("checking that a code law needs three different codes")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_law([(0, 1.0), (63, 2.0)])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_law([(0, 1.0), (0, 1.5), (63, 2.0)])
+
+
+def test_worst_code_error_takes_the_larger_in_both_orders():
+    print("checking the worst of two code errors in both orders")
+    assert model_bench.worst_code_error({0: -1.0, 63: -5.0}, {0: -1.3, 63: -5.1}) == pytest.approx(0.3)
+    assert model_bench.worst_code_error({0: -1.0, 63: -5.0}, {0: -1.1, 63: -5.3}) == pytest.approx(0.3)
+    assert model_bench.worst_code_error({0: -1.0}, {0: -0.5}) == pytest.approx(0.5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_code_error({0: -1.0, 63: -5.0}, {0: -1.0})
+
+
+def test_bench_code_reads_the_run_or_the_default(monkeypatch):
+    print("checking the bench's code from SIGNOFF_CODE and from code.inc")
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    default = model_bench.default_code()
+    assert 0 <= default <= 63
+    assert model_bench.bench_code() == default
+    monkeypatch.setenv("SIGNOFF_CODE", "40")
+    assert model_bench.bench_code() == 40
+    for garbled in ("64", "-1", "2.5", "forty"):
+        monkeypatch.setenv("SIGNOFF_CODE", garbled)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.bench_code()
+
+
+@pytest.mark.parametrize("code", [0, 63])
+def test_model_gain_follows_the_code(code):
+    print(f"checking the model's {CORNER_HZ / 1e6:g} MHz gain at code {code} against the closed form")
+    params = dict(QUIET, code_ref=26, cf_slope=3.6e-15, cf_curve=0.0, cx_slope=2.2e-15, co_slope=-1.3e-15,
+                  code=code)
+    at_code = dict(QUIET, cf=QUIET["cf"] + 3.6e-15 * (code - 26), cx=QUIET["cx"] + 2.2e-15 * (code - 26),
+                   co=QUIET["co"] - 1.3e-15 * (code - 26))
+    found = tone.gain(*model_run.run(params, CORNER_HZ, 0.05, 4, 100e-9, 10e-12), CORNER_HZ)[0]
+    expected = closed_gain(at_code, CORNER_HZ)[0]
+    reference = closed_gain(QUIET, CORNER_HZ)[0]
+    print(f"model {found:.4f} dB, closed form {expected:.4f} dB, at code 26 {reference:.4f} dB")
+    assert found == pytest.approx(expected, abs=0.02)
+    assert abs(expected - reference) > 0.5
+
+
+def test_model_refuses_a_code_outside_the_bank():
+    print("checking that codes 64 and 2.5 are refused")
+    for code in (64, 2.5):
+        with pytest.raises(model_run.ModelError):
+            model_run.check_params(dict(QUIET, code=code))
