@@ -130,6 +130,31 @@ def loaded_dc_gain_db(params):
     return 20.0 * math.log10(params["gm0"] / (params["gout"] + 1.0 / params["rf"]))
 
 
+def closed_gain_db(params, freq):
+    """Return the small-signal closed-loop gain in dB of the model's node equations at freq.
+
+    The half circuit's X and O nodes, with the capacitances at the run's code:
+      (g_x + s c_x) v_x - (g_feedback + s c_feedback) v_o = g_source v_in
+      (gm - g_feedback - s c_feedback) v_x + (g_o + s c_o) v_o = 0
+    """
+    params = check_params(params)
+    s = 2j * math.pi * freq
+    offset = params["code"] - params["code_ref"]
+
+    def at_code(name):
+        return params[name] + params[f"{name}_slope"] * offset + params[f"{name}_curve"] * offset ** 2
+
+    g_source = 1.0 / (params["rs"] + params["rin"])
+    y_feedback = 1.0 / params["rf"] + params["gfb"] + s * (at_code("cf") + params["cfb"])
+    y_x = g_source + params["gin"] + s * (at_code("cx") + params["cin"]) + y_feedback
+    y_o = params["gout"] + s * (at_code("co") + params["cout"]) + y_feedback
+    gm = params["gm0"]
+    if params["gm_pole_hz"] > 0:
+        gm /= 1.0 + s / (2 * math.pi * params["gm_pole_hz"])
+    v_o = -g_source * (gm - y_feedback) / (y_x * y_o + y_feedback * (gm - y_feedback))
+    return 20.0 * math.log10(abs(v_o))
+
+
 def timing(freq, cycles, settle, step):
     """Return (step, steps a period, settling steps) with the step shrunk to divide the period."""
     if not (math.isfinite(freq) and freq > 0 and math.isfinite(step) and step > 0):
