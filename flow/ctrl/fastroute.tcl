@@ -1,0 +1,6 @@
+# Corner bank control, global routing
+
+# Hold back 30% of each layer's capacity, so that detailed routing finds room near the pins.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
