@@ -1,12 +1,13 @@
 # Baseband low-pass filter
 
 CONFIG := signoff/bblpf.toml
-CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/extremes.toml signoff/ota.toml
+CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/extremes.toml signoff/ota.toml signoff/ctrl.toml
 BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract uniform plots linearity
+.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract uniform plots linearity \
+	logic flow ctrl-cases
 
 all: build
 
@@ -60,6 +61,18 @@ layout:
 extract: layout
 	signoff extract layout/extract.toml ota --to build/extracted/magic
 	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/ota.spice build/extracted/ota_merged.spice
+
+# the control logic's testbench around the model and its reset test, in Icarus
+logic:
+	$(PYTHON) scripts/ctrl_sim.py
+
+# the control logic through the kit's stock OpenROAD flow, into build/flow/ctrl
+flow:
+	$(PYTHON) scripts/ctrl_flow.py
+
+# the control testbench's model parameters and expected gains, from the model bench at tt
+ctrl-cases: extract
+	$(PYTHON) scripts/ctrl_cases.py
 
 # picture of the drawn OTA core
 layout-png: layout
