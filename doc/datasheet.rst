@@ -231,6 +231,68 @@ A code holds the corner within 3% only at the temperature where it was trimmed. 
 at tt and 27 C, gives 21.24 MHz at -40 C (+6.5%) and 18.43 MHz at 85 C (-7.5%) (``bank_trim`` at
 tt). Trim again when the temperature moves by more than about 20 C.
 
+Control logic
+-------------
+
+The code is held by ``ctrl`` (``rtl/ctrl.sv``), a synchronous block on the filter's supply whose
+code outputs drive code5 to code0. It is clocked by the SoC's reference clock at up to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - reference clock, up to 100 MHz
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously and released through two flops
+   * - code_in[5:0]
+     - input
+     - code from the SoC's register
+   * - load
+     - input
+     - strobe, taken on a rising edge of clk where ready is high
+   * - ready
+     - output
+     - high from the second rising edge after rst_n's release
+   * - code[5:0]
+     - output
+     - code to the filter's pins code5 to code0, 26 while in reset
+
+While rst_n is low, code is 26 and ready is low. Ready rises on the second rising edge of clk
+after rst_n goes high. A load is taken on a rising edge where ready is high, and all six bits of
+code change on that edge. A load on an edge where ready is low is refused and must be strobed
+again, so you should wait for ready after every reset. A load strobed on the first edge after the
+release is always refused.
+
+.. list-table:: Logic figures (``signoff run signoff/ctrl.toml``)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failed checks of the testbench around the model
+     - 0
+     - 0 of 43
+   * - Unknown output bits after reset, Icarus
+     - 0
+     - 0
+   * - Setup slack after routing, slow and fast library, 100 MHz, 5% derate
+     - at least 0 ns
+     - 6.02 ns and 6.60 ns
+   * - Hold slack after routing, slow and fast library, 5% derate
+     - at least 0 ns
+     - 0.124 ns and 0.106 ns
+   * - Violations after detailed routing
+     - 0
+     - 0
+
+The routed block is 115.2 um x 117.2 um with 43 cells (728 um2 of cell area) from the kit's
+standard-cell library.
+
 Curves
 ------
 

@@ -729,6 +729,52 @@ at -40 C (+6.5%) and 18.43 MHz at 85 C (-7.5%). About 2% of that comes from the 
 170 ppm/K and the rest from the OTA's loop, which sets half of the corner. An application that
 needs the corner within 3% over temperature must trim again (review item U1).
 
+Control logic
+-------------
+
+``rtl/ctrl.sv`` holds the bank's code. A two-flop synchronizer releases reset, and its second flop
+is both ``ready`` and the asynchronous reset of the code register. The register is therefore held
+at code 26 until ready is high, and a load is taken only on an edge where ready is high. A load
+that arrives earlier is refused, and the SoC sees ready low on the same edge. A pending register
+that kept such a load would need a reset of its own released straight from rst_n, with the
+recovery hazard that the synchronizer exists to avoid, so a refused load is the safer contract.
+Ready rises on the second rising edge after rst_n's release, and a load strobed on the first edge
+is refused (review item Y5).
+
+The code register is six flops on one clock, so a load changes every bit on one edge. The kit's
+library has no flop with an asynchronous set, so synthesis builds bits 1, 3 and 4, which reset
+high, from reset flops with inverted data and an inverter at the output. Those bits arrive a few
+tens of ps after the others. A branch switch's time constant is 18 ps or less, so such a skew
+can show a neighbouring code to the bank for about one gate delay. The co-simulation below runs
+the RTL, not the routed netlist, and does not show this skew.
+
+The testbench around the model (``benches/ctrl/ctrl_tb.sv``, run by ``ctrl_sim``) resets the
+block, strobes loads during reset and on the first edge after release, loads codes 0, 63, 40 and
+12, holds load high while code_in moves, and resets again in operation. After each load it counts
+the changes of the code, which must be exactly one, and runs the model at 20 MHz to compare its
+gain with the gain that the network's capacitance law gives at that code, within 0.1 dB and in
+the same direction as the last code measured. The model's parameters and that law are the model
+bench's at tt, kept in ``tests/cases/`` by ``make ctrl-cases``. It makes 43 checks. A register
+whose low bits take the falling edge fails four of them (``tests/faults/ctrl_split_edge.patch``).
+The reset test (``benches/ctrl/ctrl_reset_tb.sv``) leaves code_in and load unknown, asserts reset
+before the first edge, and counts unknown output bits at once, after three edges and after the
+release, and finds none.
+
+The model's capacitances Cf, Cx and Co follow the code through a quadratic read from the
+network's AC at codes 0, 26 and 63 at each corner. At tt Cf grows by 3.62 fF a code, Cx by
+2.17 fF (the closed switches' own capacitance on the virtual ground) and Co falls by 1.31 fF (the
+open branches' junctions on the output). The model's gain at 20 MHz lies within 0.16 dB of the
+transistors' at codes 0 and 63 at every corner (``model_code_agreement``, worst at ss_hot).
+
+``scripts/ctrl_flow.py`` runs the kit's stock OpenROAD flow at 100 MHz with a 5% derate on cells
+and nets, repairing and reporting the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+The core is 80.64 um x 79.38 um, the least that the power grid's 75.6 um stripe pitch allows, and
+holds 43 cells (728 um2, 11%). After routing the worst setup slack is 6.02 ns (slow) and 6.60 ns
+(fast), the worst hold slack 0.124 ns (slow) and 0.106 ns (fast), and detailed routing leaves no
+violation (``signoff run signoff/ctrl.toml``). The inputs' delays count from the clock's root, so
+three hold buffers sit on code_in. The tightest structural path is the code register's reset
+removal after ready rises, 0.26 ns at the fast corner.
+
 Design failures
 ---------------
 

@@ -14,8 +14,8 @@ opened the core's loop at eight corners, and checked the dummies' headroom, the 
 60 points and the offset over 200 seeds, and found no fault there. The reading of the plans for
 the OTA's layout and the real-number model added W6 to W9. A reading of the plan for the corner
 bank, the control logic, the drawn filter and the second-order stage found Y1 to Y5 and Z1 to Z4.
-Y2, Y4 and Z2 to Z4 are entered below with the bank. Y1, Y3, Y5 and Z1 concern the second stage,
-the control logic and the model's distortion, and are entered when those are built. The last
+Y2, Y4 and Z2 to Z4 are entered below with the bank, and Y5 and Z1 with the control logic and
+the model's distortion. Y1 and Y3 concern the second stage and are entered when it is built. The last
 column names the bench, test or run that covers each row. An independent reading of the bank as
 built ran every code at 15 points of the range that no configuration holds, code steps during a
 tone, the open branches' operating point, the switches with the virtual ground at 0.8 V and the
@@ -335,6 +335,16 @@ trim over mismatch samples, and added U1.
      - A pending row whose reason starts with 'tool:'. The README and the datasheet name each
        figure's netlist.
      - ``signoff/ota.toml``, which labels the same extracted netlist as layout
+   * - Y5
+     - With a two-flop reset synchronizer, a load strobed on the first clock edge after rst_n rises
+       was lost in a sketch run (the code stayed 16 after a load of 5), and nothing told the SoC.
+     - medium
+     - The synchronizer's second flop is the ready output and holds the code register in reset,
+       so a load is taken only on an edge where ready is high, and one that comes earlier is
+       refused while ready is low, which the SoC can see. Ready rises on the second edge after the
+       release.
+     - ``ctrl_sim`` in ``signoff/ctrl.toml``, which strobes a load during reset and on the first
+       edge after each of two releases and checks ready and the code after each
    * - U1
      - A code trimmed at 27 C and kept leaves the 3% band at both ends of the temperature range:
        code 28 at tt gives +6.3% at -40 C and -7.3% at 85 C, code 20 at ss, high passives, 1.14 V
