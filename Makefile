@@ -6,7 +6,7 @@ BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci sim crossings characterize clean layout layout-png extract uniform plots linearity
+.PHONY: all build test signoff ci sim rtl crossings characterize clean layout layout-png extract uniform plots linearity
 
 all: build
 
@@ -20,11 +20,19 @@ test:
 signoff:
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-sim: extract
+sim: extract rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the control logic for ngspice's d_cosim, with the timescale first because Icarus leaves a
+# module without one at outputs of 0 under the shim
+rtl: build/ctrl/ctrl.vvp
+
+build/ctrl/ctrl.vvp: rtl/timescale.v rtl/ctrl.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o $@ rtl/timescale.v rtl/ctrl.sv
+
 # the project's tests, then the open items
-ci: build extract test
+ci: build extract rtl test
 	@echo "== open items (signoff/pending)"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
