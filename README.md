@@ -9,6 +9,8 @@ of swing. A beta-multiplier on an rppd resistor, whose core is a replica of the 
 the OTA, so the pair's gm tracks the network's resistors. A differential-difference pair holds
 the output common mode at vocm. Each feedback capacitor is a 6-bit bank of MIM units, switched
 from the code pins, so the corner can be trimmed to 20 MHz within 3% at any point of the range.
+A small synchronous block, `ctrl`, holds the code for the SoC and changes every bit on one clock
+edge.
 
 ```
             Rin                          Rf || Cf
@@ -39,7 +41,8 @@ the corner bank at its default code 26. The range rows come from `signoff run si
 at every process corner at 1.14 V and 85 C with low passives, which the locked corners do not
 reach, and `signoff run signoff/extremes.toml` holds the slow and cold mismatch point and the two
 crossings of passives against devices. `signoff run signoff/ota.toml` signs off the drawn OTA
-alone (DRC, LVS, extraction and its loaded UGF). The worst corner is named where a row holds at
+alone (DRC, LVS, extraction and its loaded UGF), and `signoff run signoff/ctrl.toml` the control
+logic (its testbench around the model, its reset test and the kit's OpenROAD flow). The worst corner is named where a row holds at
 every corner. Rows marked as the project's own have no limit in the specification and hold the
 figures that the design sets itself.
 
@@ -71,6 +74,14 @@ figures that the design sets itself.
 | Loaded DC gain, stretch | at least 38 dB | 33.98 dB, missed | ff_hot | |
 | Model against transistors at 60 MHz | at most 0.5 dB | 0.020 dB | ss_cold | |
 | Loaded DC gain of the model (project's own) | at least 33 dB | 34.00 dB | ff_hot | 1.00 dB |
+| Model against transistors at 20 MHz, codes 0 and 63 (project's own) | at most 0.5 dB | 0.157 dB | ss_hot | |
+| Output settling after a code load by ctrl during the tone (project's own) | at most 0.5 us | 0.029 us | ss_hot | |
+| Passband gain after that load, code 33 (project's own) | 5.0 to 6.8 dB | 5.94 to 6.19 dB | ff_hot, ss_cold | |
+| ctrl: failed checks of the testbench around the model | 0 | 0 of 43 | | |
+| ctrl: unknown output bits after reset | 0 | 0 | | |
+| ctrl: setup slack after routing, slow and fast library, 100 MHz, 5% derate | at least 0 ns | 6.02 ns | slow | |
+| ctrl: hold slack after routing, slow and fast library, 5% derate | at least 0 ns | 0.106 ns | fast | |
+| ctrl: violations after detailed routing | 0 | 0 | | |
 | Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -42.3 dBc, missed (-55.5 at tt) | ss_hot | |
 
 The twelve points of the trim rows are the four corners, the five range corners and the three of
@@ -94,13 +105,20 @@ transconductance by the incremental gain), which is recorded in `signoff/pending
 linearity` sweeps the model's distortion over level and frequency at tt
 (`characterization/linearity.txt`, outside CI).
 
+The settling and gain after a load come from `filter_ctrl`, which runs the whole filter with
+`ctrl` in the loop: the RTL in Icarus through ngspice's d_cosim, and one of the kit's
+`sg13g2_buf_1` cells at transistor level on each code pin. It resets the logic, loads code 33 at a
+zero crossing of a 2 MHz, 0.5 Vppd tone, reads the code back from the pins and measures the
+output against a sine fitted 1 us after the load.
+
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints on every run. Three deliberate slips are planted by the faults checks: a start-up
+which CI prints on every run. Four deliberate slips are planted by the faults checks: a start-up
 device on the wrong node (`tests/faults/startup_wrong_node.patch`, which must fail the bias
 start-up row), an input pair built with its narrow unit on the drain side
 (`tests/faults/composite_narrow_drain.patch`, which must fail the model's loaded-gain row and the
 OTA's), and a gate of the input pair's layout on the wrong input (`tests/faults/pair_gate_slip.patch`,
-which must fail LVS).
+which must fail LVS), and a code register that takes its three low bits on the falling clock edge
+(`tests/faults/ctrl_split_edge.patch`, which must fail the logic's testbench).
 
 ## Layout
 
@@ -124,24 +142,42 @@ renders the picture below.
 | vocm | input | output common-mode reference, 0.8 V, gates only |
 | code5 to code0 | input | corner bank code, code5 the most significant bit; a high bit adds its branch of 2^bit MIM units (3.6 fF each) to Cf in both halves, so a higher code lowers the corner; CMOS levels between vss and vdd, two inverter gates a pin; the benches set 26 |
 
+The control logic `ctrl` sits beside the filter on the same supply and is clocked by the SoC's
+reference clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | reference clock, up to 100 MHz |
+| rst_n | input | reset, active low, asserted asynchronously and released through two flops |
+| code_in[5:0] | input | code from the SoC's register |
+| load | input | strobe, taken on a rising edge of clk where ready is high |
+| ready | output | high from the second rising edge after rst_n's release; a load while it is low is refused |
+| code[5:0] | output | to code5 to code0, every bit on one edge, 26 while in reset |
+
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
 `rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The OTA core's layout is
-drawn by `layout/ota.py`, the real-number model is `model/bblpf.sv`, and `doc/datasheet.rst` is
-the datasheet.
+drawn by `layout/ota.py`, the control logic is `rtl/ctrl.sv` with its flow setup in `flow/ctrl/`
+and its testbenches in `benches/ctrl/`, the real-number model is `model/bblpf.sv`, and
+`doc/datasheet.rst` is the datasheet.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3
-with pytest, numpy and the klayout module, Icarus Verilog (`iverilog` and `vvp`), and `signoff`,
+with pytest, numpy and the klayout module, Icarus Verilog (`iverilog` and `vvp`) with ngspice's
+d_cosim shim for it (`ivlng.so`), the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`) with `yosys` and `openroad`, and `signoff`,
 the project's sign-off command, which brings KLayout's DRC, Magic and netgen. The last line that
 `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list. `make characterize` also needs matplotlib,
 which the target installs with pip.
 
 `.ci/run` installs make and Debian's `iverilog` package with apt, and pytest, numpy and klayout
-with pip. The kit, ngspice 45, Magic, netgen and `signoff` must already be on the machine, because
-Debian's package source has no Magic, offers ngspice 44.2 rather than the 45 that the kit's
-compiled models were run with here, and carries neither the kit nor `signoff`. Icarus Verilog 13
+with pip. The kit, ngspice 45 with its d_cosim shim, Magic, netgen, the OpenROAD flow scripts with
+Yosys and OpenROAD, and `signoff` must already be on the machine, because Debian's package source
+has no Magic, OpenROAD or flow scripts, offers ngspice 44.2 rather than the 45 that the kit's
+compiled models were run with here, and carries neither the kit nor `signoff`. The d_cosim shim
+loads the `.vvp` through the Icarus 13 runtime that came with ngspice, so `make rtl` must find
+Icarus 13's `iverilog` first on the path. Icarus Verilog 13
 is used where it is on the path, and Debian's 12.0 also runs the model (the model bench at tt gave the same rows).
 
 The filter's benches simulate the extracted OTA, which `make sim` draws and extracts first. To run
@@ -163,6 +199,9 @@ make signoff
 `bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 330 s
 on an 8-core machine (195 tests passed), and every configuration gave `SIGNOFF PASS`. `make
 crossings`, outside CI, took 190 s there.
+
+`make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
+into `build/flow/ctrl/` (about a minute on one core).
 
 Outside CI, `make crossings` runs the range's crossing points, `make characterize` the
 composite-transistor characterization, `make uniform` the comparison with a uniform device of equal
