@@ -16,8 +16,15 @@ module bblpf_model (
   // OTA two-port
   real gm0, gm_pole_hz, gin, cin, gout, cout, gfb, cfb;
 
-  // gain against swing, offset and noise
-  real a1, a2, vos, vn;
+  // tables against the differential output, on a uniform grid: the OTA's secant gain over its
+  // value at 0, and the feedback charge that the OTA adds beyond cfb
+  localparam int swing_points = 33;
+  localparam real swing_first = -0.4, swing_step = 0.025;
+  localparam int secant = 0, charge = 1;
+  real tables[2][swing_points];
+
+  // offset and noise
+  real vos, vn;
 
   // time step
   real step;
@@ -30,11 +37,11 @@ module bblpf_model (
   real rate, pole_hold, pole_now, pole_next, noise_sigma;
 
   // state at the present time point
-  real v_x = 0.0, v_o = 0.0, v_in = 0.0, v_error = 0.0, i_gm = 0.0, swing = 1.0;
+  real v_x = 0.0, v_o = 0.0, v_in = 0.0, v_error = 0.0, i_gm = 0.0, swing = 1.0, q_fb = 0.0;
 
   // state at the new time point
-  real v_x_new, v_o_new, v_in_new, v_error_new, i_gm_known, swing_new;
-  real rhs_x, rhs_o, m_xx, m_xo, m_ox, m_oo, determinant;
+  real v_x_new, v_o_new, v_in_new, v_error_new, i_gm_known, swing_new, q_fb_new;
+  real rhs_x, rhs_o, drive_x, drive_o, m_xx, m_xo, m_ox, m_oo, determinant;
 
   longint unsigned noise_state;
 
@@ -70,10 +77,26 @@ module bblpf_model (
     return z ^ (z >> 31);
   endfunction
 
-  function automatic real swing_factor(input real v_out_half);
-    real vod;
-    vod = 2.0 * v_out_half;
-    return 1.0 + a1 * vod + a2 * vod * vod;
+  // Catmull-Rom spline through a table at a half-circuit output
+  // The end values hold beyond the grid, and a straight line past each end gives the end spans
+  // their outer neighbours.
+  function automatic real spline(input int kind, input real v_out_half);
+    real position, fraction, lower, left, right, upper;
+    int k;
+    position = (2.0 * v_out_half - swing_first) / swing_step;
+    if (position <= 0.0)
+      return tables[kind][0];
+    if (position >= swing_points - 1)
+      return tables[kind][swing_points - 1];
+    k = $rtoi($floor(position));
+    fraction = position - k;
+    left = tables[kind][k];
+    right = tables[kind][k + 1];
+    lower = (k > 0) ? tables[kind][k - 1] : 2.0 * left - right;
+    upper = (k < swing_points - 2) ? tables[kind][k + 2] : 2.0 * right - left;
+    return left + 0.5 * fraction * (right - lower
+                  + fraction * (2.0 * lower - 5.0 * left + 4.0 * right - upper
+                  + fraction * (3.0 * (left - right) + upper - lower)));
   endfunction
 
   initial begin
@@ -91,8 +114,10 @@ module bblpf_model (
     cout = required("cout");
     gfb = required("gfb");
     cfb = required("cfb");
-    a1 = required("a1");
-    a2 = required("a2");
+    for (int k = 0; k < swing_points; k++) begin
+      tables[secant][k] = required($sformatf("swing_%02d", k));
+      tables[charge][k] = required($sformatf("charge_%02d", k));
+    end
     vos = required("vos");
     vn = required("vn");
     step = required("step");
@@ -102,6 +127,9 @@ module bblpf_model (
       $fatal(1, "bblpf_model: missing +seed");
     if (step <= 0.0 || rs + rin <= 0.0 || rf <= 0.0 || gm_pole_hz < 0.0 || vn < 0.0)
       $fatal(1, "bblpf_model: step, rs + rin and rf must be positive, gm_pole_hz and vn not negative");
+    for (int k = 0; k < swing_points; k++)
+      if (tables[secant][k] <= 0.0)
+        $fatal(1, "bblpf_model: swing_%02d must be positive", k);
 
     // sum the admittances on X and O
     g_source = 1.0 / (rs + rin);
@@ -134,9 +162,10 @@ module bblpf_model (
   end
 
   // node equations, integrated by the trapezoidal rule
-  //   X: c_x dv_x/dt - c_feedback dv_o/dt = g_source v_in - g_x v_x + g_feedback v_o
-  //   O: c_o dv_o/dt - c_feedback dv_x/dt = g_feedback v_x - g_o v_o - swing i_gm
+  //   X: c_x dv_x/dt - c_feedback dv_o/dt - dq_fb/dt = g_source v_in - g_x v_x + g_feedback v_o
+  //   O: c_o dv_o/dt - c_feedback dv_x/dt + dq_fb/dt = g_feedback v_x - g_o v_o - swing i_gm
   //   i_gm + di_gm/dt / (2 pi gm_pole_hz) = gm0 (v_x + v_error)
+  //   swing and q_fb: the secant and charge tables at the differential output 2 v_o
   always @(posedge clock) begin
     // take the source and the OTA input error at the new point
     v_in_new = vin_diff / 2.0;
@@ -147,23 +176,27 @@ module bblpf_model (
     rhs_o = (rate * c_o - g_o) * v_o - (rate * c_feedback - g_feedback) * v_x - swing * i_gm;
     i_gm_known = pole_hold * i_gm + gm0 * (pole_now * (v_x + v_error) + pole_next * v_error_new);
 
-    // solve X and O, refreshing the swing factor at the new output
-    // Three passes are plenty: the swing term's slope is many decades below rate * c_o.
+    // solve X and O, refreshing the swing factor and the feedback charge at the new output
+    // Three passes are plenty: the slopes of both terms are far below rate * c_o.
     v_o_new = v_o;
     repeat (3) begin
-      swing_new = swing_factor(v_o_new);
+      swing_new = spline(secant, v_o_new);
+      q_fb_new = spline(charge, v_o_new);
       m_xx = rate * c_x + g_x;
       m_xo = -(rate * c_feedback + g_feedback);
       m_ox = -(rate * c_feedback + g_feedback) + swing_new * gm0 * pole_next;
       m_oo = rate * c_o + g_o;
       determinant = m_xx * m_oo - m_xo * m_ox;
-      v_x_new = (rhs_x * m_oo - m_xo * (rhs_o - swing_new * i_gm_known)) / determinant;
-      v_o_new = (m_xx * (rhs_o - swing_new * i_gm_known) - m_ox * rhs_x) / determinant;
+      drive_x = rhs_x + rate * (q_fb_new - q_fb);
+      drive_o = rhs_o - rate * (q_fb_new - q_fb) - swing_new * i_gm_known;
+      v_x_new = (drive_x * m_oo - m_xo * drive_o) / determinant;
+      v_o_new = (m_xx * drive_o - m_ox * drive_x) / determinant;
     end
 
     // advance
     i_gm = i_gm_known + gm0 * pole_next * v_x_new;
     swing = swing_new;
+    q_fb = q_fb_new;
     v_x = v_x_new;
     v_o = v_o_new;
     v_in = v_in_new;

@@ -18,7 +18,12 @@ KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/
 HIGH_HZ = 60e6
 LOW_HZ = 1e3
 LOAD_FARADS = 2e-12
-SWING_POINT = re.compile(r"^swing point at (\S+) V: gain (\S+)$")
+SWEEP = re.compile(r"(?m)^dc vin_p .*$")
+TRANSFER_FILE = "transfer.txt"
+TRANSFER_COLUMNS = ["v-sweep", "vod", "vid", "level_xp", "level_xn", "level_outp", "level_outn", "level_cm"]
+LEAST_TRANSFER_ROWS = 50
+SECANT_NEAR = (0.01, 0.1)
+SECANT_SPREAD = 1e-4
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RESULT = re.compile(r"^result (\w+) (\S+) (\S+) (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small", re.IGNORECASE)
@@ -194,17 +199,110 @@ def transistor_gain(header, netlist, folder):
     return {frequency: value for (_, frequency), value in found.items()}
 
 
-def swing_points(header, netlist, folder):
-    """Loaded gain of the OTA at each output of the project's DC sweep."""
-    out = run_deck("swing", bench_deck("ota_swing", header, netlist), folder)
-    points = []
-    for line in out.split("\n"):
-        match = SWING_POINT.match(line.strip())
-        if match:
-            points.append((float(match[1]), float(match[2])))
-    if len(points) != 9:
-        raise BenchError(f"expected 9 swing points, found {len(points)}")
-    return points
+def transfer_sweep(header, netlist, folder):
+    """Loaded OTA's DC transfer along ota_swing's own sweep, differential output against its input pins."""
+    sweep = SWEEP.search((ROOT / "benches/lib/swing.ctl").read_text())
+    if not sweep:
+        raise BenchError("swing.ctl holds no DC sweep of vin_p")
+    text = bench_deck("ota_swing", header, netlist)
+    lines = [".control", "set num_threads=1", f".include {ROOT}/benches/lib/bias_check.ctl", sweep[0],
+             "let vod = v(ota_outp) - v(ota_outn)", "let vid = v(ota_inp) - v(vxp)",
+             "let level_xp = v(vxp)", "let level_xn = v(vxn)", "let level_outp = v(ota_outp)",
+             "let level_outn = v(ota_outn)", "let level_cm = v(vocm)",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata {TRANSFER_FILE} {' '.join(TRANSFER_COLUMNS[1:])}"]
+    text = text[:text.index(".control")] + "\n".join(lines + [".endc", ".end", ""])
+    (folder / TRANSFER_FILE).unlink(missing_ok=True)
+    run_deck("transfer", text, folder)
+    return read_transfer(folder / TRANSFER_FILE)
+
+
+def read_transfer(path):
+    """Return {column: array} of a wrdata file with the columns of TRANSFER_COLUMNS after v-sweep."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if lines[0].split() != TRANSFER_COLUMNS:
+        raise BenchError(f"{path}: expected the columns {' '.join(TRANSFER_COLUMNS)}, got {lines[0].strip()!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(row) != len(TRANSFER_COLUMNS) or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}:{number}: expected {len(TRANSFER_COLUMNS)} finite numbers, got {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < LEAST_TRANSFER_ROWS:
+        raise BenchError(f"{path}: {len(rows)} rows, fewer than {LEAST_TRANSFER_ROWS}")
+    data = numpy.array(rows)
+    return {name: data[:, column] for column, name in enumerate(TRANSFER_COLUMNS) if column > 0}
+
+
+def swing_levels(sweep):
+    """Closed-loop node voltages at each output of the model's grid, from the DC sweep."""
+    import model_run
+
+    order = numpy.argsort(sweep["vod"])
+    vod = sweep["vod"][order]
+    if numpy.any(numpy.diff(vod) <= 0) or vod[0] > model_run.SWING_OUTPUTS[0] or vod[-1] < model_run.SWING_OUTPUTS[-1]:
+        raise BenchError("the sweep does not cover the model's grid once")
+    nodes = {"vxp": "level_xp", "vxn": "level_xn", "outp": "level_outp", "outn": "level_outn", "vocm": "level_cm"}
+    return [{node: float(numpy.interp(output, vod, sweep[column][order])) for node, column in nodes.items()}
+            for output in model_run.SWING_OUTPUTS]
+
+
+def feedback_capacitance(header, netlist, levels, folder):
+    """Half-circuit feedback capacitance -Y12 / (j omega) of the OTA at HIGH_HZ, at each of the levels."""
+    omega = 2 * math.pi * HIGH_HZ
+    lines = ["vsupply vdd 0 dc {vdd}", "vref vocm 0 dc 0.8", "xbias vdd 0 vbn vbp bias",
+             "xcmfb vdd 0 outp_drive outn_drive vocm vbn vcmfb cmfb",
+             "xota vdd 0 inp_pin inn_pin outp_pin outn_pin vbn vbp vcmfb ota",
+             "vsense_inp inp_drive inp_pin 0", "vsense_inn inn_drive inn_pin 0",
+             "vsense_outp outp_drive outp_pin 0", "vsense_outn outn_drive outn_pin 0",
+             "vdrive_inp inp_drive 0 dc 0.8", "vdrive_inn inn_drive 0 dc 0.8",
+             "vdrive_outp outp_drive 0 dc 0.8 ac 0.5", "vdrive_outn outn_drive 0 dc 0.8 ac 0.5 180",
+             ".control", "set num_threads=1"]
+
+    # set each level and drive the outputs in antiphase, as in ota_twoport
+    for index, point in enumerate(levels):
+        sources = {"vdrive_inp": point["vxn"], "vdrive_inn": point["vxp"], "vdrive_outp": point["outp"],
+                   "vdrive_outn": point["outn"], "vref": point["vocm"]}
+        lines += [f"alter {name} dc={value!r}" for name, value in sources.items()]
+        lines += [f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}", "let value = -(i(vsense_inn) - i(vsense_inp))",
+                  "let real_part = real(value)", "let imag_part = imag(value)",
+                  f"echo result feedback{index} {HIGH_HZ:g} $&real_part $&imag_part"]
+    text = head(header, netlist, "OTA feedback capacitance across the swing") + "\n".join(lines + [".endc", ".end", ""])
+    found = results(run_deck("feedback", text, folder), len(levels))
+    return [found[(f"feedback{index}", HIGH_HZ)].imag / omega for index in range(len(levels))]
+
+
+def charge_table(capacitance):
+    """The model's charge table: the integral of the feedback capacitance's change over the half output."""
+    import model_run
+
+    capacitance = numpy.asarray(capacitance, dtype=float)
+    outputs = numpy.array(model_run.SWING_OUTPUTS)
+    if capacitance.shape != outputs.shape or not numpy.all(numpy.isfinite(capacitance)):
+        raise BenchError(f"expected {len(outputs)} finite feedback capacitances")
+    change = capacitance - capacitance[model_run.SWING_CENTRE]
+
+    # integrate by the trapezoidal rule outward from 0, in the half-circuit output
+    steps = numpy.diff(outputs) / 2 * (change[1:] + change[:-1]) / 2
+    charge = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    charge -= charge[model_run.SWING_CENTRE]
+    return dict(zip(model_run.CHARGE_NAMES, (float(value) for value in charge)))
+
+
+def transistor_distortion(header, netlist, folder):
+    """Output level, HD2 and HD3 of the whole filter's transient, from the hd3_tran deck."""
+    found = figures(run_deck("hd3_tran", bench_deck("hd3_tran", header, netlist), folder))
+    missing = [name for name in ("out_vppd", "hd2_dbc", "hd3_dbc") if name not in found]
+    if missing:
+        raise BenchError(f"hd3_tran printed no {', '.join(missing)}")
+    return found
 
 
 def offset_and_noise(header, netlist, folder):
@@ -227,14 +325,44 @@ def pi_model(y11, y12, y21, y22, frequency):
     return {name: (value.real, value.imag / omega) for name, value in parts.items()}
 
 
-def fit_swing(points):
-    """a1 and a2 of gain(v) / gain(0) = 1 + a1 v + a2 v^2 over the sweep's outputs."""
-    outputs = numpy.array([point[0] for point in points])
-    gains = numpy.array([point[1] for point in points])
-    if len(outputs) < 3 or numpy.any(gains <= 0) or not numpy.all(numpy.isfinite(gains)):
-        raise BenchError("swing points unusable for a fit")
-    a2, a1, a0 = numpy.polyfit(outputs, gains, 2)
-    return a1 / a0, a2 / a0, a0
+def secant_table(vod, vid):
+    """The model's secant table from a DC transfer: (vod / (vid - vid at vod = 0)) / its limit at 0."""
+    import model_run
+
+    # keep the sweep over the grid and a step beyond, in output order, and check that it never folds back
+    vod, vid = numpy.asarray(vod, dtype=float), numpy.asarray(vid, dtype=float)
+    lowest, highest = model_run.SWING_OUTPUTS[0], model_run.SWING_OUTPUTS[-1]
+    if vod.shape != vid.shape or not numpy.all(numpy.isfinite(vod)) or not numpy.all(numpy.isfinite(vid)):
+        raise BenchError("the sweep's outputs and inputs are not two finite lists of one length")
+    if vod.size == 0 or vod.min() > lowest or vod.max() < highest:
+        raise BenchError(f"the sweep does not reach {lowest} to {highest} V")
+    inside = (vod >= lowest - model_run.SWING_STEP) & (vod <= highest + model_run.SWING_STEP)
+    order = numpy.argsort(vod[inside])
+    vod, vid = vod[inside][order], vid[inside][order]
+    if numpy.any(numpy.diff(vod) <= 0) or numpy.any(numpy.diff(vid) <= 0):
+        raise BenchError("the transfer is not monotonic with a positive gain")
+
+    # remove the offset and take the secant gain
+    input_at_zero = numpy.interp(0.0, vod, vid)
+    near = (numpy.abs(vod) >= SECANT_NEAR[0]) & (numpy.abs(vod) <= SECANT_NEAR[1])
+    if numpy.count_nonzero(near) < 10:
+        raise BenchError("the sweep holds too few points near 0 to find the gain there")
+    secant = vod[near] / (vid[near] - input_at_zero)
+
+    # take the gain at 0 as the limit of the secants near it, as the secant at 0 itself is 0/0
+    fit = numpy.polynomial.Polynomial.fit(vod[near], secant, 4)
+    gain_at_zero = fit(0.0)
+    spread = numpy.max(numpy.abs(secant - fit(vod[near]))) / gain_at_zero
+    if not gain_at_zero > 0 or spread > SECANT_SPREAD:
+        raise BenchError(f"the secants near 0 scatter by {spread:.2g} of the gain, more than {SECANT_SPREAD:g}")
+
+    table = {}
+    for name, output in zip(model_run.SWING_NAMES, model_run.SWING_OUTPUTS):
+        if output == 0.0:
+            table[name] = 1.0
+        else:
+            table[name] = output / (numpy.interp(output, vod, vid) - input_at_zero) / gain_at_zero
+    return table, gain_at_zero
 
 
 def gm_pole(gm_low, gm_high, frequency):
@@ -279,7 +407,11 @@ def model_parameters(ota, cmfb, net, vos, vn):
 
 # Model runs
 
-def evaluate(params, cmfb, reference):
+def hd3_error_db(model, transistors):
+    return abs(model - transistors)
+
+
+def evaluate(params, cmfb, reference, transistors):
     """Run the model at 60 MHz, with and without the CMFB's load, and at 2 MHz for HD3."""
     import model_run
     import tone
@@ -292,13 +424,16 @@ def evaluate(params, cmfb, reference):
     model_bare = tone.gain(*model_run.run(without_cmfb, HIGH_HZ, 0.1, 20, 300e-9, 5e-12), HIGH_HZ)[0]
     transistors_high = 20 * math.log10(abs(reference[HIGH_HZ]))
 
-    # drive 0.5 Vppd out of a gain near 2
+    # drive the transistors' own output level, near 0.5 Vppd
     passband = abs(reference[2e6])
-    time, vin, vout = model_run.run(quiet, 2e6, 0.25 / passband, 10, 1e-6, 25e-12)
+    time, vin, vout = model_run.run(quiet, 2e6, transistors["out_vppd"] / 2 / passband, 10, 1e-6, 25e-12)
     _, hd3 = tone.distortion(time, vout, 2e6)
     return {
         "gain_err_db": abs(model_high - transistors_high),
         "hd3_dbc": hd3,
+        "hd3_err_db": hd3_error_db(hd3, transistors["hd3_dbc"]),
+        "transistors_hd3_dbc": transistors["hd3_dbc"],
+        "transistors_out_vppd": transistors["out_vppd"],
         "dc_gain_db": model_run.loaded_dc_gain_db(params),
         "model_60mhz_db": model_high,
         "transistors_60mhz_db": transistors_high,
@@ -323,13 +458,16 @@ def main():
         cmfb = cmfb_load(header, netlist, point, folder)
         net = network(header, netlist, point, folder)
         reference = transistor_gain(header, netlist, folder)
-        a1, a2, _ = fit_swing(swing_points(header, netlist, folder))
+        transistors = transistor_distortion(header, netlist, folder)
+        sweep = transfer_sweep(header, netlist, folder)
+        swing, _ = secant_table(sweep["vod"], sweep["vid"])
+        charge = charge_table(feedback_capacitance(header, netlist, swing_levels(sweep), folder))
         vos, vn = offset_and_noise(header, netlist, folder)
         params = model_parameters(ota, cmfb, net, vos, vn)
-        params.update(a1=a1, a2=a2)
+        params.update(swing, **charge)
         (folder / "model.params").write_text("".join(f"{name} = {float(value)!r}\n" for name, value in params.items()))
         print(f"model bench: parameters in {folder / 'model.params'}")
-        report = evaluate(params, cmfb, reference)
+        report = evaluate(params, cmfb, reference, transistors)
     except Exception as error:
         print(f"model bench: {type(error).__name__}: {error}")
         return 1

@@ -35,13 +35,23 @@ PARAMETERS = {
     "cout": "OTA output capacitance, F",
     "gfb": "OTA feedback conductance from X to O, S",
     "cfb": "OTA feedback capacitance from X to O, F",
-    "a1": "linear coefficient of gain against differential output, 1/V",
-    "a2": "square coefficient of gain against differential output, 1/V^2",
     "vos": "input offset, differential V",
     "vn": "white input noise density, differential V/rtHz",
     "vin_dc": "DC added to the input sine, differential V",
 }
 OPTIONAL = {"gm_pole_hz": 0.0, "vin_dc": 0.0}
+
+# secant gain and feedback charge tables, on the grid of the model's localparams
+SWING_POINTS = 33
+SWING_FIRST = -0.4
+SWING_STEP = 0.025
+SWING_OUTPUTS = [round(SWING_FIRST + k * SWING_STEP, 12) for k in range(SWING_POINTS)]
+SWING_CENTRE = SWING_OUTPUTS.index(0.0)
+SWING_NAMES = [f"swing_{k:02d}" for k in range(SWING_POINTS)]
+CHARGE_NAMES = [f"charge_{k:02d}" for k in range(SWING_POINTS)]
+for k, output in enumerate(SWING_OUTPUTS):
+    PARAMETERS[SWING_NAMES[k]] = f"OTA secant gain over its value at 0, at {output:+.3f} V differential output"
+    PARAMETERS[CHARGE_NAMES[k]] = f"feedback charge beyond cfb, per side, at {output:+.3f} V differential output, C"
 
 # An output beyond this many volts means the integration ran away.
 RUNAWAY_VOLTS = 100.0
@@ -73,6 +83,17 @@ def check_params(params):
             raise ModelError(f"parameter {name} = {value!r} is not a number")
         if not math.isfinite(checked[name]):
             raise ModelError(f"parameter {name} = {value!r} is not finite")
+
+    # check that the secant table is positive and both tables start from their values at 0
+    for name in SWING_NAMES:
+        if checked[name] <= 0:
+            raise ModelError(f"{name} = {checked[name]:g} must be positive")
+    centre = SWING_NAMES[SWING_CENTRE]
+    if abs(checked[centre] - 1.0) > 1e-9:
+        raise ModelError(f"{centre} = {checked[centre]:.12g} must be 1, the gain at 0")
+    centre = CHARGE_NAMES[SWING_CENTRE]
+    if checked[centre] != 0:
+        raise ModelError(f"{centre} = {checked[centre]:g} must be 0, the charge at 0")
 
     # check the values the model divides by or takes roots of
     if checked["rs"] + checked["rin"] <= 0 or checked["rf"] <= 0:

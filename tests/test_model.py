@@ -14,11 +14,21 @@ sys.path.insert(0, str(SCRIPTS))
 import model_run  # noqa: E402
 import tone  # noqa: E402
 
+CUBIC = -2.0
+
+
+def swing_table(secant, charge=lambda v: 0.0):
+    """Return the model's secant and charge tables of functions of the differential output."""
+    table = {name: secant(output) for name, output in zip(model_run.SWING_NAMES, model_run.SWING_OUTPUTS)}
+    table.update({name: charge(output) for name, output in zip(model_run.CHARGE_NAMES, model_run.SWING_OUTPUTS)})
+    return table
+
+
 TYPICAL = {"rs": 100.0, "rin": 18e3, "rf": 38e3, "cf": 0.155e-12, "cx": 10e-15, "co": 2.25e-12,
            "gm0": 11e-3, "gm_pole_hz": 1.5e9, "gin": 0.0, "cin": 1.1e-12, "gout": 140e-6, "cout": 0.9e-12,
-           "gfb": 0.0, "cfb": 0.02e-12, "a1": 0.0, "a2": -2.0, "vos": 0.0, "vn": 5e-9}
+           "gfb": 0.0, "cfb": 0.02e-12, "vos": 0.0, "vn": 5e-9, **swing_table(lambda v: 1 + CUBIC * v * v)}
 QUIET = dict(TYPICAL, vn=0.0)
-LINEAR = dict(TYPICAL, a1=0.0, a2=0.0, vn=0.0)
+LINEAR = dict(TYPICAL, vn=0.0, **swing_table(lambda v: 1.0))
 SETTLE = 100e-9
 
 
@@ -35,14 +45,17 @@ def half_circuit(params, freq):
     return y_source, y_x, y_o, y_feedback, gm
 
 
-def node_voltages(params, freq, v_in=0.0, v_error=0.0, i_out=0.0):
-    """Return the (v_x, v_o) phasors for a source, an OTA input error and a current drawn from O."""
+def node_voltages(params, freq, v_in=0.0, v_error=0.0, i_out=0.0, i_feedback=0.0, c_charge=0.0):
+    """Return the (v_x, v_o) phasors for a source, an OTA input error, a current drawn from O, a
+    current from O into X and an incremental feedback charge dq_fb/dv_o."""
     y_source, y_x, y_o, y_feedback, gm = half_circuit(params, freq)
+    y_charge = 2j * math.pi * freq * c_charge
 
-    # solve X: y_x v_x - y_feedback v_o = y_source v_in
-    # and O: gm (v_x + v_error) - y_feedback v_x + y_o v_o = -i_out
-    matrix = np.array([[y_x, -y_feedback], [gm - y_feedback, y_o]])
-    v_x, v_o = np.linalg.solve(matrix, np.array([y_source * v_in, -gm * v_error - i_out]))
+    # solve X: y_x v_x - (y_feedback + y_charge) v_o = y_source v_in + i_feedback
+    # and O: gm (v_x + v_error) - y_feedback v_x + (y_o + y_charge) v_o = -i_out - i_feedback
+    matrix = np.array([[y_x, -(y_feedback + y_charge)], [gm - y_feedback, y_o + y_charge]])
+    right = np.array([y_source * v_in + i_feedback, -gm * v_error - i_out - i_feedback])
+    v_x, v_o = np.linalg.solve(matrix, right)
     return complex(v_x), complex(v_o)
 
 
@@ -52,13 +65,13 @@ def closed_gain(params, freq):
     return 20 * math.log10(abs(v_o)), math.degrees(cmath.phase(v_o))
 
 
-def weak_cubic_hd3(params, freq, amplitude):
-    """Return HD3 in dBc of the a2 term taken as a small current at 3 freq."""
+def weak_cubic_hd3(params, freq, amplitude, cubic):
+    """Return HD3 in dBc of a secant gain 1 + cubic vod^2, taken as a small current at 3 freq."""
     v_x, v_o = node_voltages(params, freq, v_in=amplitude / 2)
     gm = half_circuit(params, freq)[4]
 
-    # take the 3f part of gm v_x a2 (2 v_o)^2
-    i_third = params["a2"] * gm * v_x * v_o ** 2
+    # take the 3f part of gm v_x cubic (2 v_o)^2
+    i_third = cubic * gm * v_x * v_o ** 2
     _, v_o_third = node_voltages(params, 3 * freq, i_out=i_third)
     return 20 * math.log10(abs(v_o_third) / abs(v_o))
 
@@ -93,7 +106,7 @@ def test_negative_conductances_stay_stable():
 
 
 def test_linear_model_has_no_third_harmonic():
-    print("checking HD3 with a1 = a2 = 0 at 0.5 Vppd out")
+    print("checking HD3 with a flat secant table at 0.5 Vppd out")
     time, vin, vout = model_run.run(LINEAR, 2e6, 0.125, 2, SETTLE, 25e-12)
     hd2, hd3 = tone.distortion(time, vout, 2e6)
     print(f"HD2 {hd2:.1f} dBc, HD3 {hd3:.1f} dBc")
@@ -102,20 +115,142 @@ def test_linear_model_has_no_third_harmonic():
 
 
 def test_cubic_gain_gives_weak_cubic_hd3():
-    print("checking HD3 with a2 = -2 against the weak cubic at two levels")
+    print(f"checking HD3 with a secant gain of 1 {CUBIC:+g} vod^2 against the weak cubic at two levels")
     error = {}
     for amplitude, limit in [(0.125, 2.0), (0.0625, 0.5)]:
         time, vin, vout = model_run.run(QUIET, 2e6, amplitude, 2, SETTLE, 25e-12)
         _, found = tone.distortion(time, vout, 2e6)
-        expected = weak_cubic_hd3(QUIET, 2e6, amplitude)
+        expected = weak_cubic_hd3(QUIET, 2e6, amplitude, CUBIC)
         error[amplitude] = found - expected
         print(f"{amplitude} V in: HD3 {found:.2f} dBc, weak cubic {expected:.2f} dBc")
         assert abs(error[amplitude]) < limit
 
-    # The weak cubic leaves out the a2 compression of the fundamental, an a2^2 term,
+    # The weak cubic leaves out the compression of the fundamental, a term in the square of the cubic,
     # so check that its error falls about fourfold for half the input.
     print(f"error {error[0.125]:+.3f} dB at full input, {error[0.0625]:+.3f} dB at half")
     assert abs(error[0.0625]) < abs(error[0.125]) / 2
+
+
+# An OTA transfer whose incremental gain is known, as in the swing measurement's own test:
+# 1 - ((vod - PEAK) / LIMIT)^2 against the differential output vod
+PEAK, LIMIT = 0.05, 0.5
+LOW_GAIN = dict(LINEAR, gm0=3e-3)
+
+
+def known_secant(vod):
+    """Secant gain over its value at 0 of the transfer with the known incremental gain."""
+    if vod == 0:
+        return 1.0
+    vid = LIMIT * (math.atanh((vod - PEAK) / LIMIT) + math.atanh(PEAK / LIMIT))
+    return vod / vid / (1 - (PEAK / LIMIT) ** 2)
+
+
+def known_incremental(vod):
+    return (1 - ((vod - PEAK) / LIMIT) ** 2) / (1 - (PEAK / LIMIT) ** 2)
+
+
+def dc_point(params, v_o, secant):
+    """Return (v_in, v_x) of the model's DC equations for a half-circuit output v_o."""
+    y_source, y_x, y_o, y_feedback, _ = half_circuit(params, 0.0)
+    v_x = (y_o * v_o / (y_feedback - secant(2 * v_o) * params["gm0"])).real
+    return ((y_x * v_x - y_feedback * v_o) / y_source).real, v_x
+
+
+def run_at_output(params, vod, freq, step, amplitude=0.002):
+    """Run the model with a small tone on the DC input that puts its output at vod."""
+    v_in, _ = dc_point(params, vod / 2, lambda v: params_secant(params, v))
+    time, vin, vout = model_run.run(dict(params, vin_dc=2 * v_in), freq, amplitude, 4, 300e-9, step)
+    return vout.mean(), tone.gain(time, vin, vout, freq)[0]
+
+
+def params_secant(params, vod):
+    return float(np.interp(vod, model_run.SWING_OUTPUTS, [params[name] for name in model_run.SWING_NAMES]))
+
+
+@pytest.mark.parametrize("vod", [0.0, 0.2, -0.2])
+def test_known_gain_curve_gives_its_small_signal_gain(vod):
+    print(f"checking the small-signal gain at {vod:+g} V out against the curve's incremental gain")
+    params = dict(LOW_GAIN, **swing_table(known_secant))
+    v_o = vod / 2
+    _, v_x = dc_point(params, v_o, known_secant)
+
+    # linearize the swing term about the output: gm takes the secant, gout its slope
+    slope = (known_secant(vod + 1e-6) - known_secant(vod - 1e-6)) / 2e-6
+    linear = dict(params, gm0=known_secant(vod) * params["gm0"], gout=params["gout"] + 2 * slope * params["gm0"] * v_x)
+    incremental = linear["gm0"] / (linear["gout"] + 1 / params["rf"])
+    expected_db, _ = closed_gain(linear, 2e6)
+
+    # The linearized loaded gain must be the curve's own. Current through rf from X, which the
+    # loaded gain leaves out, puts 0.2% between them at this low gm0.
+    loaded = params["gm0"] / (params["gout"] + 1 / params["rf"])
+    print(f"loaded gain {incremental:.4f} from the linearization, {loaded * known_incremental(vod):.4f} from the curve")
+    assert incremental == pytest.approx(loaded * known_incremental(vod), rel=5e-3)
+
+    output_dc, gain_db = run_at_output(params, vod, 2e6, 25e-12)
+    flat_db, _ = closed_gain(LOW_GAIN, 2e6)
+    print(f"output DC {output_dc:.6f} V, gain {gain_db:.5f} dB, expected {expected_db:.5f} dB, flat curve {flat_db:.5f} dB")
+    assert output_dc == pytest.approx(vod, abs=1e-5)
+    assert gain_db == pytest.approx(expected_db, abs=0.003)
+
+
+def feedback_change(vod):
+    """Feedback capacitance beyond cfb against the differential output, 0.3 pF/V, which the spline
+    follows exactly."""
+    return 0.3e-12 * vod
+
+
+def feedback_charge(vod):
+    """Charge per side of feedback_change over the half-circuit output."""
+    return 0.5 * 0.3e-12 * vod ** 2 / 2
+
+
+@pytest.mark.parametrize("vod", [0.0, 0.2, -0.2])
+def test_feedback_charge_gives_its_capacitance(vod):
+    print(f"checking the 60 MHz gain at {vod:+g} V out against the feedback capacitance there")
+    params = dict(LINEAR, **swing_table(lambda v: 1.0, feedback_charge))
+    output_dc, gain_db = run_at_output(params, vod, 60e6, 5e-12)
+    _, bare_db = run_at_output(LINEAR, vod, 60e6, 5e-12)
+
+    # compare the change that the charge makes, which leaves out the step's own small error
+    _, v_o = node_voltages(params, 60e6, v_in=1.0, c_charge=feedback_change(vod))
+    expected_db = 20 * math.log10(abs(v_o)) - closed_gain(params, 60e6)[0]
+    print(f"output DC {output_dc:.6f} V, gain {gain_db - bare_db:+.4f} dB from the charge, expected "
+          f"{expected_db:+.4f} dB from a change of {feedback_change(vod) * 1e15:+.0f} fF")
+    assert output_dc == pytest.approx(vod, abs=1e-5)
+    assert gain_db - bare_db == pytest.approx(expected_db, abs=0.003)
+
+
+def test_feedback_charge_gives_weak_cubic_hd3():
+    print("checking HD3 of a feedback capacitance of 0.1 pF/V^2 vod^2 against the weak cubic")
+    curvature = 0.1e-12
+    params = dict(LINEAR, **swing_table(lambda v: 1.0, lambda v: 0.5 * curvature * v ** 3 / 3))
+    amplitude = 0.125
+    time, vin, vout = model_run.run(params, 2e6, amplitude, 2, SETTLE, 25e-12)
+    _, found = tone.distortion(time, vout, 2e6)
+
+    # the charge (4 curvature / 3) v_o^3 sends j omega curvature V^3 at 3 f from O into X
+    _, v_o = node_voltages(params, 2e6, v_in=amplitude / 2)
+    current = 2j * math.pi * 2e6 * curvature * v_o ** 3
+    _, v_o_third = node_voltages(params, 6e6, i_feedback=current)
+    expected = 20 * math.log10(abs(v_o_third) / abs(v_o))
+    print(f"HD3 {found:.2f} dBc, weak cubic {expected:.2f} dBc")
+    assert found == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("name, value, message", [("swing_05", 0.0, "must be positive"),
+                                                  ("swing_16", 1.01, "must be 1"),
+                                                  ("charge_16", 1e-15, "must be 0")])
+def test_bad_table_fails(name, value, message):
+    print(f"checking that {name} = {value} fails")
+    with pytest.raises(model_run.ModelError, match=message) as error:
+        model_run.check_params(dict(TYPICAL, **{name: value}))
+    print(f"failed as expected: {error.value}")
+
+
+def test_missing_table_entry_fails():
+    print("checking that a table without charge_20 fails")
+    with pytest.raises(model_run.ModelError, match="missing parameter charge_20"):
+        model_run.check_params({name: value for name, value in TYPICAL.items() if name != "charge_20"})
 
 
 def test_seed_repeats_the_noise():
@@ -138,7 +273,7 @@ def test_seed_repeats_the_noise():
 
 def test_noise_matches_its_density():
     print("checking the output noise rms against the closed form")
-    params = dict(TYPICAL, a2=0.0)
+    params = dict(LINEAR, vn=TYPICAL["vn"])
     step = 50e-12
     time, _, vout = model_run.run(params, 250e3, 0.0, 1, SETTLE, step, seed=3)
 
