@@ -183,7 +183,7 @@ def test_charge_table_refuses_a_bad_list(values):
 
 def test_toy_transfer_and_feedback_capacitance(tmp_path):
     print("checking the transfer sweep and the feedback capacitance on toy cells with known answers")
-    sweep = model_bench.transfer_sweep(TOY_HEADER, TOY_CELLS, tmp_path)
+    sweep = model_bench.transfer_sweep(TOY_HEADER, TOY_CELLS, tmp_path, 26)
     table, gain = model_bench.secant_table(sweep["vod"], sweep["vid"])
     error = max(abs(table[name] - toy_secant(output))
                 for name, output in zip(model_run.SWING_NAMES, model_run.SWING_OUTPUTS))
@@ -207,11 +207,11 @@ def test_transistor_distortion_needs_its_figures(monkeypatch, tmp_path):
     print("checking that hd3_tran's figures are read and that a missing one fails")
     printed = "out_vppd = 0.501\nhd2_dbc = -101.4\nhd3_dbc = -63.47\n"
     monkeypatch.setattr(model_bench, "run_deck", lambda name, text, folder: printed)
-    found = model_bench.transistor_distortion(TOY_HEADER, TOY_CELLS, tmp_path)
+    found = model_bench.transistor_distortion(TOY_HEADER, TOY_CELLS, tmp_path, 26)
     assert found == {"out_vppd": 0.501, "hd2_dbc": -101.4, "hd3_dbc": -63.47}
     printed = "out_vppd = 0.501\nhd2_dbc = -101.4\n"
     with pytest.raises(model_bench.BenchError, match="hd3_dbc"):
-        model_bench.transistor_distortion(TOY_HEADER, TOY_CELLS, tmp_path)
+        model_bench.transistor_distortion(TOY_HEADER, TOY_CELLS, tmp_path, 26)
 
 
 @pytest.mark.parametrize("model, transistors", [(-61.0, -63.5), (-63.5, -61.0)])
