@@ -148,18 +148,22 @@ Performance
      - extracted OTA, ``supply``
    * - Closed-loop HD3 at 2 MHz, 0.5 Vppd (stretch)
      - at most -55 dBc
-     - -42.3 dBc, missed (-55.5 dBc at tt)
+     - -53.4 dBc, missed (-63.4 dBc at tt)
      - ss_hot
      - model, ``model``
+   * - Model's HD3 against the transistors' (project's own)
+     - at most 3 dB
+     - 0.90 dB
+     - ss_cold
+     - model and extracted OTA, ``model`` and ``hd3_tran``
    * - Model against transistors at 60 MHz
      - at most 0.5 dB
      - 0.020 dB
      - ss_cold
      - model and extracted OTA, ``model``
 
-The stretch row of 38 dB of loaded gain is missed (33.98 dB at ff_hot). The model's HD3 is
-pessimistic, because its swing term scales the whole transconductance by the OTA's incremental
-gain, and a correction is open. The input offset comes
+The stretch row of 38 dB of loaded gain is missed (33.98 dB at ff_hot). The stretch row of HD3 is
+missed at ss_hot only, where the transistors' own transient gives -53.9 dBc. The input offset comes
 from the extracted OTA, in which the merged fingers of each device share one mismatch draw, as
 the schematic's single instances do.
 
@@ -293,6 +297,33 @@ release is always refused.
 The routed block is 115.2 um x 117.2 um with 43 cells (728 um2 of cell area) from the kit's
 standard-cell library.
 
+A load during a tone disturbs the output only briefly. With ``ctrl`` in the loop (the RTL through
+ngspice's d_cosim, a ``sg13g2_buf_1`` on each code pin), a load from code 26 to 33 at a zero
+crossing of a 2 MHz, 0.5 Vppd tone moves the output up to about 9 mV from the new steady tone at
+tt, and the output is back within 1% of the tone 23 ns after the clock edge. The passband gain
+moves from 6.09 to 6.07 dB.
+
+.. list-table:: Code load during the tone (``filter_ctrl`` in ``signoff run signoff/bblpf.toml``, extracted OTA)
+   :header-rows: 1
+
+   * - Corner
+     - Settling after the load's edge, 1% band
+     - Gain before / after
+   * - tt
+     - 0.023 us
+     - 6.09 / 6.07 dB
+   * - ss_cold
+     - 0.026 us
+     - 6.21 / 6.19 dB
+   * - ss_hot
+     - 0.029 us
+     - 6.03 / 6.01 dB
+   * - ff_hot
+     - 0.019 us
+     - 5.95 / 5.94 dB
+
+The limit that the design holds is 0.5 us at every corner.
+
 Curves
 ------
 
@@ -324,7 +355,30 @@ differential input, against about 7 nV/rtHz from the OTA referred the same way (
 at tt times the noise gain of about 3, divided by the signal gain of 2). This figure is a hand
 calculation and no bench prints it.
 
-Distortion, from the real-number model at tt (``make linearity``, noise off):
+HD3 at 2 MHz and 0.5 Vppd, from a 10 us transient of the transistors (``hd3_tran``) and from the
+model (``model``), at the default code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+   * - tt
+     - -63.5 dBc
+     - -63.4 dBc
+   * - ss_cold
+     - -62.1 dBc
+     - -61.2 dBc
+   * - ss_hot
+     - -53.9 dBc
+     - -53.4 dBc
+   * - ff_hot
+     - -57.4 dBc
+     - -57.2 dBc
+
+Distortion over level and frequency, from the real-number model at tt (``make linearity``, noise
+off):
 
 .. list-table::
    :header-rows: 1
@@ -334,10 +388,10 @@ Distortion, from the real-number model at tt (``make linearity``, noise off):
      - HD3
    * - 2 MHz
      - 0.1 / 0.3 / 0.5 / 0.6 Vppd
-     - -84.1 / -64.8 / -55.5 / -52.0 dBc
+     - -91.9 / -72.7 / -63.4 / -59.8 dBc
    * - 1 / 2 / 5 / 10 MHz
      - 0.5 Vppd
-     - -59.1 / -55.5 / -47.6 / -44.3 dBc
+     - -67.9 / -63.4 / -55.8 / -53.4 dBc
 
 Composite transistors
 ---------------------
@@ -437,6 +491,13 @@ Model
 ``model/bblpf.sv`` is a SystemVerilog real-number model of the filter's differential half circuit
 for Icarus Verilog 13. It takes the OTA as the pi two-port of its extracted netlist at each corner
 (transconductance with one pole, input, output and feedback admittances), the network's and the
-CMFB's admittances, the 1 pF load, the OTA's gain against output swing, its offset and its input
-noise, all from block benches at the same corner (``scripts/model_bench.py``). Its closed-loop
-gain at 60 MHz lies within 0.010 dB of the transistors' at every corner.
+CMFB's admittances with Cf, Cx and Co following the code, the 1 pF load, the OTA's secant gain
+and feedback charge against output swing, its offset and its input noise, all from block benches
+at the same corner (``scripts/model_bench.py``). Its closed-loop gain at 60 MHz lies within
+0.021 dB of the transistors' at every corner, its gain at 20 MHz at codes 0 and 63 within
+0.16 dB, and its HD3 at 2 MHz and 0.5 Vppd within 0.9 dB.
+
+The module ``bblpf_model`` has a ``code`` input, so that a testbench can drive it from ``ctrl``
+(``benches/ctrl/ctrl_tb.sv``). Its parameters are plusargs, one for each line of the model
+bench's ``model.params``. The swing tables are 33 values each (``swing_00`` to ``swing_32`` and
+``charge_00`` to ``charge_32``) on a 25 mV grid of differential output from -0.4 to +0.4 V.

@@ -503,18 +503,20 @@ Model
 ``model/bblpf.sv`` is the filter's differential half circuit in SystemVerilog: the network (Rin,
 Rf and Cf at the corner's values, with its own capacitances to ground), the 2 pF per side of the
 1 pF differential load, the CMFB's input admittance, and the OTA as the pi two-port of its
-extracted netlist. The OTA's transconductance has one pole and is scaled by the fitted curve of
-its loaded gain against the differential output, and an input offset and a seeded white input
-noise are added at its input. The node equations are integrated with the trapezoidal rule on a
+extracted netlist. The OTA's transconductance has one pole and is scaled by its secant gain
+against the differential output, the OTA's feedback capacitance adds the charge that it gains
+across the swing, and an input offset and a seeded white input noise are added at its input.
+Cf, Cx and Co follow the bank's code. The node equations are integrated with the trapezoidal rule on a
 fixed step in Icarus Verilog (5 ps at 60 MHz, 25 ps at 2 MHz).
 
 The ``model`` bench of ``signoff/bblpf.toml`` runs at each corner on that corner's netlists. It
 takes the filter's operating point, holds the OTA's pins at it and reads the half-circuit Y
 parameters at 1 kHz (conductances) and 60 MHz (capacitances and the transconductance's phase),
-reads the CMFB's input admittance and the network's Y matrix the same way, fits the swing curve to
-``ota_swing``'s nine points, and takes the offset and the noise density from ``offset`` and
-``ota_noise``. It then runs the model at 60 MHz and at 2 MHz, and compares the 60 MHz closed-loop
-gain with an AC run of the same netlists.
+reads the CMFB's input admittance and the network's Y matrix the same way (the network at codes 0,
+26 and 63), takes the swing tables from ``ota_swing``'s DC sweep, and takes the offset and the
+noise density from ``offset`` and ``ota_noise``. It then runs the model at 60 MHz, at 2 MHz and
+at 20 MHz at codes 0 and 63, and compares each with the same netlists: the 60 MHz and 20 MHz
+closed-loop gain with AC runs, and HD3 with the ``hd3_tran`` transient.
 
 .. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``, default code 26)
    :header-rows: 1
@@ -559,15 +561,88 @@ The CMFB's gates are worth 0.14 dB at 60 MHz, a quarter of the 0.5 dB budget (0.
 first CMFB's wider pairs). The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
 every corner, and the composite fault takes it to 21 to 25 dB.
 
-HD3 meets the stretch row only at tt. At ss_cold and ss_hot the OTA's loaded gain falls by a
-quarter to a third at the ends of the 0.5 Vppd swing, and the loop suppresses that only by its
-gain of 20 to 31. The model scales its whole transconductance by that incremental gain, while the
-large-signal gain falls about a third as much, so its HD3 is pessimistic. A transistor transient
-of the filter before the bank gave -66.5 dBc at tt and -51.8 dBc at ss_hot (the plan's review, item
-Z1), and the model's swing term is still to be corrected. ``make linearity`` sweeps the model at tt over level and frequency and writes
-``characterization/linearity.txt``: HD3 is -84 dBc at 0.1 Vppd, -55.5 dBc at 0.5 Vppd and -52
-dBc at 0.6 Vppd at 2 MHz, and at 0.5 Vppd it rises from -59 dBc at 1 MHz to -44 dBc at 10 MHz as
-the loop gain falls. HD2 stays below -280 dBc, because the swing curve is symmetric at tt.
+Distortion
+~~~~~~~~~~
+
+The model's distortion comes from two tables on a 25 mV grid of differential output from -0.4 to
++0.4 V, which the model bench reads at each corner. The first is the OTA's secant gain over its
+value at 0, the output over the input at the OTA's own pins along ``ota_swing``'s DC sweep with
+the offset removed. It scales the transconductance current, so the model's DC transfer is the
+transistors', and its static HD3 agrees within 0.1 dB at every corner. The second is the charge
+that the OTA's feedback capacitance gains across the swing, integrated from -Y12 at 60 MHz at each
+grid point. The drain units' gate-drain capacitance grows as they near triode at the ends of the
+swing (1.3 fF per side at 0.25 V at tt, 7.9 fF at ff_hot). Its current enters the virtual ground,
+where the loop does not suppress it. The model interpolates both tables with a Catmull-Rom spline.
+
+``hd3_tran`` measures the whole filter's HD3 from a 10 us transient with a 0.2 ns step, projected
+over the last eight periods. A 20 us run gives the same figure within 0.01 dB at tt and ss_cold,
+and a 0.1 ns step with reltol=1e-5 moves it by 0.001 dB at tt. At half amplitude HD3 falls by
+12.6 dB at tt and 15.7 dB at ff_hot, where the curve rises sharply at the swing's end.
+
+.. list-table:: HD3 at 2 MHz and 0.5 Vppd, model against transistors (``signoff sim signoff/bblpf.toml`` ``hd3_tran`` and ``model``, extracted OTA, default code 26)
+   :header-rows: 1
+
+   * - Attempt
+     - Swing term
+     - tt (dB)
+     - ss_hot (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - 0
+     - quadratic fit of the incremental gain, as first built
+     - 8.0
+     - 11.6
+     - 9.1
+     - 7.0
+   * - 1
+     - secant table
+     - 2.00
+     - 0.26
+     - 0.97
+     - 4.76
+   * - 2
+     - secant table and feedback-charge table
+     - 0.11
+     - 0.43
+     - 0.90
+     - 0.18
+
+The figures are the absolute differences. Attempt 0 scaled the whole transconductance current by
+the incremental gain, whose fall across the swing is about three times that of the secant gain,
+and put the model's HD3 7 to 12 dB above the transistors'. Its differences at ss_hot, ss_cold and
+ff_hot take the model's figures as recorded before the bank (-42.3, -53.0 and -50.4 dBc) against
+the transistors' now. With the secant table alone the static HD3 agreed within 0.07 dB at every
+corner, but the transistors' HD3 rose faster with frequency (-70.0, -67.5 and -63.5 dBc at 0.5, 1
+and 2 MHz at tt). A current balance of the transistor waveforms showed a third harmonic flowing
+into the virtual ground, and ideal bias, an ideal network or ideal keepers moved HD3 by 0.01 dB or
+less. The charge table closes the gap, and the model now gives -70.3, -67.9 and -63.4 dBc at the
+same frequencies at tt.
+
+.. list-table:: HD3 at 2 MHz and 0.5 Vppd (``signoff run signoff/bblpf.toml``, extracted OTA, default code 26)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dBc)
+     - Model (dBc)
+   * - tt
+     - -63.5
+     - -63.4
+   * - ss_cold
+     - -62.1
+     - -61.2
+   * - ss_hot
+     - -53.9
+     - -53.4
+   * - ff_hot
+     - -57.4
+     - -57.2
+
+HD3 misses the stretch row at ss_hot only. There the OTA's loaded gain falls by about a third at
+the ends of the 0.5 Vppd swing, and the loop's gain of 20 suppresses that only so far. ``make
+linearity`` sweeps the model at tt over level and frequency and writes
+``characterization/linearity.txt``: HD3 is -92 dBc at 0.1 Vppd, -63.4 dBc at 0.5 Vppd and
+-59.8 dBc at 0.6 Vppd at 2 MHz, and at 0.5 Vppd it rises from -67.9 dBc at 1 MHz to -53.4 dBc at
+10 MHz as the loop gain falls. HD2 stays below -104 dBc.
 
 Corner bank
 -----------
@@ -775,6 +850,26 @@ violation (``signoff run signoff/ctrl.toml``). The inputs' delays count from the
 three hold buffers sit on code_in. The tightest structural path is the code register's reset
 removal after ready rises, 0.26 ns at the fast corner.
 
+``filter_ctrl`` runs the whole filter on transistors with ``ctrl`` in the loop. The RTL runs in
+Icarus through ngspice's d_cosim, its inputs come through adc_bridges from 100 ps edges, and each
+code output leaves through a dac_bridge into one of the kit's ``sg13g2_buf_1`` cells at transistor
+level on the filter's supply, which drives the code pin and the IP's own inverters. The bench
+asserts reset before the first clock edge, releases it at 1.5 us, and strobes a load of code 33 at
+4 us, at a zero crossing of the 2 MHz, 0.5 Vppd output, where the phase step between the codes is
+largest (a load at the peak settles in 14 ns at tt, at the zero crossing in 23 ns). Code 33 lowers
+the corner by about 8% and stays inside 15 to 27 MHz at every corner (15.84 MHz at ss_hot), where
+code 40 would not. It flips five of the six bits. The settling time is the last time after the
+load's clock edge that the output lies more than 1% of the tone from a sine fitted over 5 to 7 us,
+the band of the start-up figures and about four times the fit's largest residue. The bench reads
+the code back from the pins and checks that ready rose, and prints the whole run after the load as
+its settling time if either fails. The settling is 19 to 29 ns at the four corners.
+
+The closing branches charge from vss to the virtual ground in common mode, so the output common
+mode jumps at the load: 10.6 mV from vocm at tt and 20.9 mV at ss_cold within 0.5 us of the load,
+steady offset included. An open branch's node follows the output down to about -0.12 V through its
+weak keeper, and a branch that opens is pulled to vss within about 200 ns. Neither shows in the
+differential output.
+
 Design failures
 ---------------
 
@@ -842,6 +937,12 @@ although the deck had set the source's DC value to the final supply. Why the sam
 right gain on the filter before the bank was not found. The bench now makes the ramp flat at the
 final supply, takes the operating point, checks the tail current against its window, and only then
 reads the gain.
+
+**Model's HD3 7 to 12 dB pessimistic.** The model scaled its whole transconductance current by a
+quadratic fitted to the OTA's incremental gain across the swing, which falls about three times as
+far as the secant gain, so its HD3 at 2 MHz and 0.5 Vppd lay 7 to 12 dB above the transistors'.
+The model now takes the secant gain and the feedback capacitance's charge from the DC sweep as
+tables (see Distortion above).
 
 **Operating point lost with open branches floating.** The first bank left an open branch's node
 between its MIM and its switch with no DC path but leakage. With the offset bench mended, the

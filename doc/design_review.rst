@@ -335,6 +335,20 @@ trim over mismatch samples, and added U1.
      - A pending row whose reason starts with 'tool:'. The README and the datasheet name each
        figure's netlist.
      - ``signoff/ota.toml``, which labels the same extracted netlist as layout
+   * - Z1
+     - The model's HD3 at 2 MHz and 0.5 Vppd was 7 to 25 dB worse than the transistors'
+       (transistors -66.5 dBc at tt, -51.8 at ss_hot, -69.8 at ss_cold, -58.9 at ff_hot, before
+       the bank; model -55.5, -39.1, -44.8 and -51.7). The model scaled its whole
+       transconductance by the incremental gain from ``ota_swing``, whose fall across the swing is
+       about three times that of the secant gain, and full linearity records rest on the model.
+     - medium
+     - The model takes the OTA's secant gain from the DC sweep itself as a table, and a second
+       table of the charge that the OTA's feedback capacitance gains across the swing, which the
+       secant alone missed by 4.8 dB at ff_hot. Two recorded attempts after the first build. The
+       model lies within 0.9 dB of the transistors at every corner.
+     - ``model_hd3_agreement`` (at most 3 dB) against ``hd3_tran`` at every corner of
+       ``signoff/bblpf.toml``; ``tests/test_model.py`` feeds the model a known gain curve and
+       checks its small-signal gain at two output levels
    * - Y5
      - With a two-flop reset synchronizer, a load strobed on the first clock edge after rst_n rises
        was lost in a sketch run (the code stayed 16 after a load of 5), and nothing told the SoC.

@@ -509,16 +509,19 @@ def evaluate(params, cmfb, reference, transistors):
     model_bare = tone.gain(*model_run.run(without_cmfb, HIGH_HZ, 0.1, 20, 300e-9, 5e-12), HIGH_HZ)[0]
     transistors_high = 20 * math.log10(abs(reference[HIGH_HZ]))
 
-    # drive the transistors' own output level, near 0.5 Vppd
+    # drive the transistors' own output level, or 0.5 Vppd when they gave none
     passband = abs(reference[2e6])
-    time, vin, vout = model_run.run(quiet, 2e6, transistors["out_vppd"] / 2 / passband, 10, 1e-6, 25e-12)
+    out_vppd = transistors["out_vppd"] if transistors else 0.5
+    time, vin, vout = model_run.run(quiet, 2e6, out_vppd / 2 / passband, 10, 1e-6, 25e-12)
     _, hd3 = tone.distortion(time, vout, 2e6)
+    compared = {}
+    if transistors:
+        compared = {"hd3_err_db": hd3_error_db(hd3, transistors["hd3_dbc"]),
+                    "transistors_hd3_dbc": transistors["hd3_dbc"], "transistors_out_vppd": transistors["out_vppd"]}
     return {
         "gain_err_db": abs(model_high - transistors_high),
         "hd3_dbc": hd3,
-        "hd3_err_db": hd3_error_db(hd3, transistors["hd3_dbc"]),
-        "transistors_hd3_dbc": transistors["hd3_dbc"],
-        "transistors_out_vppd": transistors["out_vppd"],
+        **compared,
         "dc_gain_db": model_run.loaded_dc_gain_db(params),
         "model_60mhz_db": model_high,
         "transistors_60mhz_db": transistors_high,
@@ -546,7 +549,14 @@ def main():
         # read the network at the default code and at both ends of the bank
         nets = {bank: network(header, netlist, point, folder, bank) for bank in (0, reference_code, LAST_CODE)}
         reference = transistor_gain(header, netlist, folder, code)
-        transistors = transistor_distortion(header, netlist, folder, code)
+
+        # Leave the HD3 comparison out when hd3_tran refuses a filter that passes no tone, so that
+        # its row fails for want of a figure while the other figures still judge the circuit.
+        try:
+            transistors = transistor_distortion(header, netlist, folder, code)
+        except BenchError as error:
+            print(f"model bench: no transistor HD3, so no hd3_err_db: {error}")
+            transistors = None
         sweep = transfer_sweep(header, netlist, folder, code)
         swing, _ = secant_table(sweep["vod"], sweep["vid"])
         charge = charge_table(feedback_capacitance(header, netlist, swing_levels(sweep), folder))

@@ -79,3 +79,29 @@ def test_model_refuses_a_code_outside_the_bank():
     for code in (64, 2.5):
         with pytest.raises(model_run.ModelError):
             model_run.check_params(dict(QUIET, code=code))
+
+
+def test_evaluate_leaves_out_the_hd3_comparison_without_transistor_figures(monkeypatch):
+    print("checking that a refused transistor HD3 drops hd3_err_db and keeps the other figures")
+    import numpy as np
+
+    def sine_run(params, freq, amplitude, cycles, settle, step, seed=1):
+        steps_per_period = round(1 / (freq * step))
+        time = np.arange(cycles * steps_per_period) / (freq * steps_per_period)
+        vin = amplitude * np.sin(2 * math.pi * freq * time)
+        vout = 2 * vin + 2e-3 * amplitude * np.sin(3 * 2 * math.pi * freq * time)
+        return time, vin, vout
+
+    monkeypatch.setattr(model_run, "run", sine_run)
+    reference = {2e6: -2.0 + 0j, 60e6: -0.25 + 0j}
+    cmfb = {1e3: 0j, 60e6: 0j}
+    without = model_bench.evaluate(dict(QUIET), cmfb, reference, None)
+    assert "hd3_err_db" not in without and "transistors_hd3_dbc" not in without
+    assert without["dc_gain_db"] == pytest.approx(model_run.loaded_dc_gain_db(QUIET))
+    assert without["hd3_dbc"] == pytest.approx(20 * math.log10(1e-3), abs=0.01)
+
+    # the comparison is the absolute difference, whichever side is worse
+    for transistors_hd3 in (-50.0, -70.0):
+        found = model_bench.evaluate(dict(QUIET), cmfb, reference, {"hd3_dbc": transistors_hd3, "out_vppd": 0.5})
+        print(f"transistors {transistors_hd3} dBc: hd3_err_db {found['hd3_err_db']:.3f}")
+        assert found["hd3_err_db"] == pytest.approx(abs(-60.0 - transistors_hd3), abs=0.01)

@@ -82,7 +82,8 @@ figures that the design sets itself.
 | ctrl: setup slack after routing, slow and fast library, 100 MHz, 5% derate | at least 0 ns | 6.02 ns | slow | |
 | ctrl: hold slack after routing, slow and fast library, 5% derate | at least 0 ns | 0.106 ns | fast | |
 | ctrl: violations after detailed routing | 0 | 0 | | |
-| Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -42.3 dBc, missed (-55.5 at tt) | ss_hot | |
+| Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -53.4 dBc, missed (-63.4 at tt) | ss_hot | |
+| Model's HD3 against the transistors' transient at 2 MHz, 0.5 Vppd (project's own) | at most 3 dB | 0.90 dB | ss_cold | |
 
 The twelve points of the trim rows are the four corners, the five range corners and the three of
 `signoff/extremes.toml`. The trimmed code runs from 8 (fast devices, high passives, 85 C, 1.14 V)
@@ -100,10 +101,11 @@ devices, high passives, 85 C and 1.14 V and 25.90 MHz with slow devices, low pas
 The model rows come from the `model` bench of `signoff/bblpf.toml`, which reads the extracted
 OTA's two-port and the other blocks at each corner, runs the SystemVerilog model
 (`model/bblpf.sv`) in Icarus Verilog and compares its closed-loop gain at 60 MHz with an AC run of
-the same netlists. The model's HD3 overstates the transistors' (its swing term scales the whole
-transconductance by the incremental gain), which is recorded in `signoff/pending`. `make
-linearity` sweeps the model's distortion over level and frequency at tt
-(`characterization/linearity.txt`, outside CI).
+the same netlists, its gain at 20 MHz at codes 0 and 63 with AC runs at those codes, and its HD3
+at 2 MHz and 0.5 Vppd with `hd3_tran`, a 10 us transient of the whole filter. The model's swing
+term is the OTA's secant gain and the charge of its feedback capacitance across the swing, both
+read at points of `ota_swing`'s DC sweep. `make linearity` sweeps the model's distortion over
+level and frequency at tt (`characterization/linearity.txt`, outside CI).
 
 The settling and gain after a load come from `filter_ctrl`, which runs the whole filter with
 `ctrl` in the loop: the RTL in Icarus through ngspice's d_cosim, and one of the kit's
