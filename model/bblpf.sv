@@ -107,16 +107,20 @@ module bblpf_model (
   endtask
 
   // Catmull-Rom spline through a table at a half-circuit output
-  // The end values hold beyond the grid, and a straight line past each end gives the end spans
-  // their outer neighbours.
+  // A straight line past each end gives the end spans their outer neighbours. Beyond the grid the
+  // charge holds its end value, and the secant falls in inverse proportion to the output, so the
+  // output grows only as the square root of the input there, as a saturating OTA's would stop.
+  // With the secant's end value held instead, an OTA fault that made the loop unstable ran the
+  // model away.
   function automatic real spline(input int kind, input real v_out_half);
-    real position, fraction, lower, left, right, upper;
+    real position, fraction, lower, left, right, upper, grid_end;
     int k;
     position = (2.0 * v_out_half - swing_first) / swing_step;
-    if (position <= 0.0)
-      return tables[kind][0];
-    if (position >= swing_points - 1)
-      return tables[kind][swing_points - 1];
+    if (position <= 0.0 || position >= swing_points - 1) begin
+      k = (position <= 0.0) ? 0 : swing_points - 1;
+      grid_end = swing_first + k * swing_step;
+      return (kind == secant) ? tables[kind][k] * grid_end / (2.0 * v_out_half) : tables[kind][k];
+    end
     k = $rtoi($floor(position));
     fraction = position - k;
     left = tables[kind][k];

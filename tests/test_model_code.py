@@ -105,3 +105,33 @@ def test_evaluate_leaves_out_the_hd3_comparison_without_transistor_figures(monke
         found = model_bench.evaluate(dict(QUIET), cmfb, reference, {"hd3_dbc": transistors_hd3, "out_vppd": 0.5})
         print(f"transistors {transistors_hd3} dBc: hd3_err_db {found['hd3_err_db']:.3f}")
         assert found["hd3_err_db"] == pytest.approx(abs(-60.0 - transistors_hd3), abs=0.01)
+
+
+def test_unstable_loop_stays_bounded_beyond_the_swing_grid():
+    print("checking that a loop with a negative feedback capacitance oscillates within the supply")
+    import numpy as np
+    from test_model import LINEAR
+
+    # over-neutralized OTA, as with the drain units too narrow for their dummies
+    params = dict(LINEAR, cfb=-0.7e-12, cin=4.65e-12, gout=0.8e-3, gm_pole_hz=1.47e10)
+
+    # show that the linear loop has a pole in the right half plane
+    c_feedback = params["cf"] + params["cfb"]
+    g_feedback = 1 / params["rf"] + params["gfb"]
+    c_x = params["cx"] + params["cin"] + c_feedback
+    c_o = params["co"] + params["cout"] + c_feedback
+    capacitance = np.array([[c_x, -c_feedback], [-c_feedback, c_o]])
+    conductance = np.array([[1 / (params["rs"] + params["rin"]) + params["gin"] + g_feedback, -g_feedback],
+                            [-g_feedback, params["gout"] + g_feedback]])
+    pole = 2 * math.pi * params["gm_pole_hz"]
+    system = np.zeros((3, 3))
+    system[:2, :2] = -np.linalg.solve(capacitance, conductance)
+    system[:2, 2] = np.linalg.solve(capacitance, np.array([0.0, -1.0]))
+    system[2] = [pole * params["gm0"], 0.0, -pole]
+    growth_hz = max(np.linalg.eigvals(system).real) / (2 * math.pi)
+    print(f"fastest growth {growth_hz / 1e6:.1f} MHz")
+    assert growth_hz > 1e6
+
+    time, vin, vout = model_run.run(params, 2e6, 0.01, 2, 1e-6, 25e-12)
+    print(f"largest output {abs(vout).max():.3f} V")
+    assert 0.4 < abs(vout).max() < 1.2
