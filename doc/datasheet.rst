@@ -158,7 +158,7 @@ Performance
      - model and extracted OTA, ``model`` and ``hd3_tran``
    * - Model against transistors at 60 MHz
      - at most 0.5 dB
-     - 0.020 dB
+     - 0.021 dB
      - ss_cold
      - model and extracted OTA, ``model``
 
@@ -495,7 +495,7 @@ CMFB's admittances with Cf, Cx and Co following the code, the 1 pF load, the OTA
 and feedback charge against output swing, its offset and its input noise, all from block benches
 at the same corner (``scripts/model_bench.py``). Its closed-loop gain at 60 MHz lies within
 0.021 dB of the transistors' at every corner, its gain at 20 MHz at codes 0 and 63 within
-0.16 dB, and its HD3 at 2 MHz and 0.5 Vppd within 0.9 dB.
+0.12 dB, and its HD3 at 2 MHz and 0.5 Vppd within 0.9 dB.
 
 The module ``bblpf_model`` has a ``code`` input, so that a testbench can drive it from ``ctrl``
 (``benches/ctrl/ctrl_tb.sv``). Its parameters are plusargs, one for each line of the model

@@ -518,7 +518,7 @@ noise density from ``offset`` and ``ota_noise``. It then runs the model at 60 MH
 at 20 MHz at codes 0 and 63, and compares each with the same netlists: the 60 MHz and 20 MHz
 closed-loop gain with AC runs, and HD3 with the ``hd3_tran`` transient.
 
-.. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``, default code 26)
+.. list-table:: Model against the extracted OTA (``signoff run signoff/bblpf.toml``, faults check's clean run, default code 26)
    :header-rows: 1
 
    * - Corner
@@ -527,39 +527,49 @@ closed-loop gain with AC runs, and HD3 with the ``hd3_tran`` transient.
      - Difference (dB)
      - Without the CMFB term (dB)
      - Model's loaded DC gain (dB)
-     - HD3 at 2 MHz, 0.5 Vppd (dBc)
+     - 20 MHz at codes 0 and 63, worst difference (dB)
+     - Model's HD3 at 2 MHz, 0.5 Vppd (dBc)
+     - Transistors' HD3 (dBc)
    * - tt
      - -12.77
      - -12.75
-     - 0.017
-     - 0.138
+     - 0.018
+     - 0.139
      - 36.37
-     - -55.5
+     - 0.074
+     - -63.4
+     - -63.5
    * - ss_cold
      - -14.39
      - -14.37
-     - 0.020
-     - 0.141
+     - 0.021
+     - 0.142
      - 39.10
-     - -53.0
+     - 0.117
+     - -61.2
+     - -62.1
    * - ss_hot
      - -14.85
-     - -14.84
-     - 0.010
-     - 0.133
+     - -14.83
+     - 0.012
+     - 0.135
      - 35.67
-     - -42.3
+     - 0.054
+     - -53.4
+     - -53.9
    * - ff_hot
      - -11.20
      - -11.19
-     - 0.012
-     - 0.131
+     - 0.014
+     - 0.133
      - 34.00
-     - -50.4
+     - 0.023
+     - -57.2
+     - -57.4
 
 The CMFB's gates are worth 0.14 dB at 60 MHz, a quarter of the 0.5 dB budget (0.21 dB with the
 first CMFB's wider pairs). The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
-every corner, and the composite fault takes it to 21 to 25 dB.
+every corner, and the composite fault takes it to 21.0 to 25.1 dB.
 
 Distortion
 ~~~~~~~~~~
@@ -838,8 +848,8 @@ release, and finds none.
 The model's capacitances Cf, Cx and Co follow the code through a quadratic read from the
 network's AC at codes 0, 26 and 63 at each corner. At tt Cf grows by 3.62 fF a code, Cx by
 2.17 fF (the closed switches' own capacitance on the virtual ground) and Co falls by 1.31 fF (the
-open branches' junctions on the output). The model's gain at 20 MHz lies within 0.16 dB of the
-transistors' at codes 0 and 63 at every corner (``model_code_agreement``, worst at ss_hot).
+open branches' junctions on the output). The model's gain at 20 MHz lies within 0.12 dB of the
+transistors' at codes 0 and 63 at every corner (``model_code_agreement``, worst at ss_cold).
 
 ``scripts/ctrl_flow.py`` runs the kit's stock OpenROAD flow at 100 MHz with a 5% derate on cells
 and nets, repairing and reporting the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
@@ -943,6 +953,14 @@ quadratic fitted to the OTA's incremental gain across the swing, which falls abo
 far as the secant gain, so its HD3 at 2 MHz and 0.5 Vppd lay 7 to 12 dB above the transistors'.
 The model now takes the secant gain and the feedback capacitance's charge from the DC sweep as
 tables (see Distortion above).
+
+**Model ran away under the composite fault.** With the input pair's narrow unit on the drain side,
+the dummies over-neutralize the pair (a feedback capacitance of -0.70 pF), and the model's linear
+loop has poles at 9 MHz in the right half plane. The first secant table held its end value beyond
+its grid, so the model's output grew without bound, the model bench printed no figure, and the
+planted fault no longer failed the model's loaded-gain row. Beyond the grid the secant now falls
+in inverse proportion to the output, the oscillation stays within 0.8 V, and the row fails at
+21.0 to 25.1 dB.
 
 **Operating point lost with open branches floating.** The first bank left an open branch's node
 between its MIM and its switch with no DC path but leakage. With the offset bench mended, the

@@ -72,9 +72,9 @@ figures that the design sets itself.
 | Loaded UGF in 30 mismatch samples, slow and cold | at least 250 MHz | 270.7 MHz | ss_cold, sample 23 | 8% |
 | Drawn OTA alone: DRC, LVS, loaded UGF | zero errors, match, at least 250 MHz | clean, match, 281.3 MHz | ss_hot | |
 | Loaded DC gain, stretch | at least 38 dB | 33.98 dB, missed | ff_hot | |
-| Model against transistors at 60 MHz | at most 0.5 dB | 0.020 dB | ss_cold | |
+| Model against transistors at 60 MHz | at most 0.5 dB | 0.021 dB | ss_cold | |
 | Loaded DC gain of the model (project's own) | at least 33 dB | 34.00 dB | ff_hot | 1.00 dB |
-| Model against transistors at 20 MHz, codes 0 and 63 (project's own) | at most 0.5 dB | 0.157 dB | ss_hot | |
+| Model against transistors at 20 MHz, codes 0 and 63 (project's own) | at most 0.5 dB | 0.117 dB | ss_cold | |
 | Output settling after a code load by ctrl during the tone (project's own) | at most 0.5 us | 0.029 us | ss_hot | |
 | Passband gain after that load, code 33 (project's own) | 5.0 to 6.8 dB | 5.94 to 6.19 dB | ff_hot, ss_cold | |
 | ctrl: failed checks of the testbench around the model | 0 | 0 of 43 | | |
