@@ -191,15 +191,15 @@ make sim BENCH=filter_ac CORNER=tt
 
 Any other bench of `signoff/bblpf.toml` runs the same way (for example `BENCH=ota_loop`). To run
 the netlist check, draw and extract the OTA, run the tests and print the open items, then the
-whole sign-off of the four configurations, as CI does:
+whole sign-off of the five configurations, as CI does:
 
 ```
 make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 330 s
-on an 8-core machine (195 tests passed), and every configuration gave `SIGNOFF PASS`. `make
+`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 790 s
+on an 8-core machine (325 tests passed), and every configuration gave `SIGNOFF PASS`. `make
 crossings`, outside CI, took 190 s there.
 
 `make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
