@@ -21,7 +21,6 @@ CODE_BITS = 6
 COLD_C = -40.0
 HOT_C = 85.0
 NOMINAL_C = 27.0
-CODE_INCLUDE = re.compile(r"(?m)^\.include\s+\S+/benches/lib/code\.inc\s*$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 CODE_PINS = re.compile(r"(?m)^code_pins (.*)$")
 
@@ -141,13 +140,10 @@ def trim_deck(bench, header, netlist, code, temperature=None):
     Both lines go after the code include, which follows the header. ngspice keeps the last
     .param and the last .temp of a deck, so placed before either they would be ignored silently.
     """
-    text = bench_deck(bench, header, netlist)
     lines = [f".param code={code}"]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
-    text, count = CODE_INCLUDE.subn(lambda match: "\n".join([match[0], *lines]), text)
-    if count != 1:
-        raise BenchError(f"{bench} includes code.inc {count} times")
+    text = bench_deck(bench, header, netlist, "\n".join(lines))
 
     # read the code back from the first operating point
     readback = ["setplot op1", f"let pins = vector({CODE_BITS + 1})", "let pins[0] = v(vdd)"]
