@@ -1,4 +1,4 @@
-// Corner bank control with the filter model
+// Corner bank and mode control with the filter model
 
 `timescale 1ns / 1ps
 
@@ -16,8 +16,13 @@ module ctrl_tb;
   logic rst_n = 1'b1;
   logic load = 1'b0;
   logic [5:0] code_in = 6'd0;
+  logic [5:0] biquad_code_in = 6'd0;
+  logic biquad_enable_in = 1'b0;
   logic ready;
   logic [5:0] code;
+  logic [5:0] biquad_code;
+  logic biquad_enable;
+  logic [5:0] biquad_reset_code;
 
   logic model_clock = 1'b0;
   real vin_diff = 0.0;
@@ -25,22 +30,39 @@ module ctrl_tb;
 
   real step, expected_db[64], measured_db[64];
   bit expected_known[64];
-  int checks = 0, failures = 0, code_changes = 0, last_measured = -1;
+  int checks = 0, failures = 0, register_changes = 0, last_measured = -1;
+  realtime last_change = -1.0;
 
-  ctrl dut (.clk(clk), .rst_n(rst_n), .code_in(code_in), .load(load), .ready(ready), .code(code));
+  ctrl dut (.clk(clk), .rst_n(rst_n), .code_in(code_in), .biquad_code_in(biquad_code_in),
+            .biquad_enable_in(biquad_enable_in), .load(load), .ready(ready), .code(code),
+            .biquad_code(biquad_code), .biquad_enable(biquad_enable));
   bblpf_model model (.clock(model_clock), .code(code), .vin_diff(vin_diff), .vout_diff(vout_diff));
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
-  // count every change of the code, so that a code reached in two steps shows
-  always @(code) code_changes++;
+  // count the instants at which any register bit moves
+  // Bits that move at the same instant count once, so a load split over two edges shows as two.
+  always @(code or biquad_code or biquad_enable)
+    if ($realtime != last_change) begin
+      register_changes++;
+      last_change = $realtime;
+    end
 
   task automatic check(input bit condition, input string what);
     checks++;
     if (!condition) begin
       failures++;
-      $display("ctrl_tb: FAIL at %0d ns: %s (ready %b, code %0d)", $time, what, ready, code);
+      $display("ctrl_tb: FAIL at %0d ns: %s (ready %b, code %0d, biquad code %0d, biquad enable %b)", $time,
+               what, ready, code, biquad_code, biquad_enable);
     end
+  endtask
+
+  // compare all three registers with the expected settings
+  task automatic check_registers(input logic [5:0] code_value, input logic [5:0] biquad_value,
+                                 input logic enable_value, input string what);
+    check(code === code_value, $sformatf("%s: code is not %0d", what, code_value));
+    check(biquad_code === biquad_value, $sformatf("%s: biquad code is not %0d", what, biquad_value));
+    check(biquad_enable === enable_value, $sformatf("%s: biquad enable is not %b", what, enable_value));
   endtask
 
   // drive SoC inputs after a rising edge, as a register on the same clock would
@@ -49,8 +71,15 @@ module ctrl_tb;
     #1;
   endtask
 
-  task automatic strobe(input logic [5:0] value, output bit taken);
-    code_in = value;
+  task automatic set_inputs(input logic [5:0] code_value, input logic [5:0] biquad_value, input logic enable_value);
+    code_in = code_value;
+    biquad_code_in = biquad_value;
+    biquad_enable_in = enable_value;
+  endtask
+
+  task automatic strobe(input logic [5:0] code_value, input logic [5:0] biquad_value, input logic enable_value,
+                        output bit taken);
+    set_inputs(code_value, biquad_value, enable_value);
     load = 1'b1;
     @(posedge clk);
     taken = ready;
@@ -99,36 +128,40 @@ module ctrl_tb;
     last_measured = code;
   endtask
 
-  // load a code while ready and check that it arrives whole on one edge
-  task automatic load_code(input logic [5:0] value);
-    logic [5:0] previous;
-    bit taken;
+  // load both codes and the enable while ready and check that they arrive together on one edge
+  // The model runs only when the code moved, because the biquad's settings do not reach it.
+  task automatic load_settings(input logic [5:0] code_value, input logic [5:0] biquad_value,
+                               input logic enable_value);
+    bit taken, moved, code_moved;
     int changes;
-    previous = code;
-    changes = code_changes;
-    strobe(value, taken);
-    check(taken, $sformatf("ready low at the load of code %0d", value));
-    check(code === value, $sformatf("code %0d not taken on the load's edge", value));
+    string what;
+    what = $sformatf("load of code %0d, biquad code %0d, enable %b", code_value, biquad_value, enable_value);
+    moved = {code, biquad_code, biquad_enable} !== {code_value, biquad_value, enable_value};
+    code_moved = code !== code_value;
+    changes = register_changes;
+    strobe(code_value, biquad_value, enable_value, taken);
+    check(taken, $sformatf("ready low at the %s", what));
+    check_registers(code_value, biquad_value, enable_value, $sformatf("%s, on its edge", what));
     repeat (3) after_edge();
-    check(code === value && code_changes - changes == (value != previous),
-          $sformatf("code reached %0d in %0d changes", value, code_changes - changes));
-    check_response();
+    check_registers(code_value, biquad_value, enable_value, $sformatf("%s, three edges later", what));
+    check(register_changes - changes == moved,
+          $sformatf("%s arrived in %0d changes", what, register_changes - changes));
+    if (code_moved)
+      check_response();
   endtask
 
   // release reset between edges and strobe a load on the first edge after it
-  task automatic release_and_load(input logic [5:0] value);
+  task automatic release_and_load(input logic [5:0] code_value, input logic [5:0] biquad_value,
+                                  input logic enable_value);
     bit taken;
     #3 rst_n = 1'b1;
-    strobe(value, taken);
-    if (taken)
-      check(code === value, "a load taken on the first edge after reset did not arrive");
-    else
-      check(code === DEFAULT_CODE, "a refused load on the first edge after reset changed the code");
+    strobe(code_value, biquad_value, enable_value, taken);
     check(!taken, "ready was high on the first edge after reset's release");
+    check_registers(DEFAULT_CODE, biquad_reset_code, 1'b0, "a refused load on the first edge after reset");
     after_edge();
     check(ready === 1'b1, "ready not high two edges after reset's release");
     repeat (2) after_edge();
-    check(code === (taken ? value : DEFAULT_CODE), "the code moved after a refused load");
+    check_registers(DEFAULT_CODE, biquad_reset_code, 1'b0, "two edges after a refused load");
   endtask
 
   initial begin
@@ -140,6 +173,7 @@ module ctrl_tb;
       $fatal(1, "ctrl_tb: missing +step");
     if (!$value$plusargs("expected=%s", expected_path))
       $fatal(1, "ctrl_tb: missing +expected");
+    biquad_reset_code = dut.BIQUAD_DEFAULT_CODE;
 
     // read the expected gain at each code
     file = $fopen(expected_path, "r");
@@ -159,47 +193,53 @@ module ctrl_tb;
     // assert reset between edges, before the first edge
     #2 rst_n = 1'b0;
     #1;
-    check(ready === 1'b0 && code === DEFAULT_CODE, "reset did not act at once");
-    $display("ctrl_tb: reset asserted, code %0d", code);
+    check(ready === 1'b0, "ready high at once in reset");
+    check_registers(DEFAULT_CODE, biquad_reset_code, 1'b0, "reset did not act at once");
+    $display("ctrl_tb: reset asserted, code %0d, biquad code %0d, biquad enable %b", code, biquad_code,
+             biquad_enable);
 
     // load during reset
-    code_in = 6'd5;
+    set_inputs(6'd5, ~biquad_reset_code, 1'b1);
     load = 1'b1;
     repeat (2) after_edge();
     load = 1'b0;
-    check(ready === 1'b0 && code === DEFAULT_CODE, "a load during reset changed the code");
+    check(ready === 1'b0, "ready rose during reset");
+    check_registers(DEFAULT_CODE, biquad_reset_code, 1'b0, "a load during reset");
 
     // load on the first edge after release
-    release_and_load(6'd5);
+    release_and_load(6'd5, ~biquad_reset_code, 1'b1);
     $display("ctrl_tb: out of reset, code %0d", code);
     check_response();
 
-    // load codes across the bank
-    load_code(6'd0);
-    load_code(6'd63);
-    load_code(6'd40);
-    load_code(6'd12);
+    // load both codes and the enable across their ranges
+    load_settings(6'd0, 6'd37, 1'b1);
+    load_settings(6'd63, 6'd26, 1'b0);
+    load_settings(6'd40, 6'd63, 1'b1);
+    load_settings(6'd12, 6'd0, 1'b0);
+    load_settings(6'd12, 6'd50, 1'b1);
+    load_settings(6'd12, 6'd50, 1'b1);
     $display("ctrl_tb: loads done");
 
-    // hold load high while code_in moves, then drop it
-    code_in = 6'd30;
+    // hold load high while the inputs move, then drop it
+    set_inputs(6'd30, 6'd10, 1'b0);
     load = 1'b1;
     after_edge();
-    check(code === 6'd30, "a held load did not take code 30");
-    code_in = 6'd31;
+    check_registers(6'd30, 6'd10, 1'b0, "a held load, first edge");
+    set_inputs(6'd31, 6'd11, 1'b1);
     after_edge();
-    check(code === 6'd31, "a held load did not take code 31");
+    check_registers(6'd31, 6'd11, 1'b1, "a held load, second edge");
     load = 1'b0;
-    code_in = 6'd7;
+    set_inputs(6'd7, 6'd3, 1'b0);
     repeat (2) after_edge();
-    check(code === 6'd31, "the code followed code_in without a load");
+    check_registers(6'd31, 6'd11, 1'b1, "the inputs moved without a load");
 
     // reset in the middle of operation, then the first-edge load again
     #2 rst_n = 1'b0;
     #1;
-    check(ready === 1'b0 && code === DEFAULT_CODE, "a reset in operation did not return the code at once");
+    check(ready === 1'b0, "ready high at once in a reset in operation");
+    check_registers(DEFAULT_CODE, biquad_reset_code, 1'b0, "a reset in operation did not act at once");
     repeat (2) after_edge();
-    release_and_load(6'd50);
+    release_and_load(6'd50, 6'd44, 1'b1);
     check_response();
 
     $display("checks = %0d", checks);
