@@ -1,7 +1,9 @@
 """Control testbench runner"""
 
+import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -86,3 +88,36 @@ def test_bench_with_a_garbled_expectation_fails(tmp_path):
     done = run_script(ctrl_sim.PARAMS, garbled, folder=tmp_path)
     assert done.returncode != 0
     assert "failures =" not in done.stdout
+
+
+def copy_for_fault(tmp_path):
+    """A copy of the RTL, the testbenches, the model and the scripts that a fault can be applied to."""
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "benches/ctrl", "model", "scripts", "tests/cases"):
+        shutil.copytree(spice.ROOT / folder, copy / folder)
+    return copy
+
+
+@pytest.mark.parametrize("fault", ["ctrl_split_edge", "ctrl_enable_unsynced"])
+def test_planted_fault_applies_and_fails_the_bench(tmp_path, fault):
+    print(f"applying {fault} to a copy and running the bench on it")
+    copy = copy_for_fault(tmp_path)
+    patch = spice.ROOT / "tests/faults" / f"{fault}.patch"
+    assert patch.read_text().startswith("Deliberate test bug:")
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-F0", "-i", str(patch)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, str(copy / "scripts/ctrl_sim.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run")})
+    print(done.stdout)
+    assert done.returncode == 0
+    found = ctrl_sim.read_figures(done.stdout + "ctrl_tb: done", ("checks", "failures"), "ctrl_tb")
+    assert found["failures"] > 0
+
+
+def test_fault_list_matches_the_configuration():
+    print("checking that every ctrl fault patch is a [[fault]] of signoff/ctrl.toml")
+    config = tomllib.loads((spice.ROOT / "signoff/ctrl.toml").read_text())
+    listed = {fault["patch"] for fault in config["fault"] if fault["fails"] == "spec:ctrl_bench_failures"}
+    planted = {f"tests/faults/{path.name}" for path in (spice.ROOT / "tests/faults").glob("ctrl_*.patch")}
+    assert listed == planted
