@@ -1,4 +1,4 @@
-# Corner bank control, ORFS configuration
+# Corner bank and mode control, ORFS configuration
 
 # Take every path from this file's own folder, because ORFS runs from $FLOW_HOME.
 CTRL_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

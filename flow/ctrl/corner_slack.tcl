@@ -1,7 +1,7 @@
-# Corner bank control, slack of each corner
+# Corner bank and mode control, slack of each corner
 
 # Record the worst slack of each corner in 6_report.json, because the stock metrics keep only the
-# worse of the two. The hold figure includes the removal checks on the code register's reset.
+# worse of the two. The hold figure includes the removal checks on the registers' reset.
 foreach corner $::env(CORNERS) {
   utl::metric_float "timing__setup__ws__corner:$corner" [sta::worst_slack -corner $corner -max]
   utl::metric_float "timing__hold__ws__corner:$corner" [sta::worst_slack -corner $corner -min]

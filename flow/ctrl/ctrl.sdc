@@ -1,4 +1,4 @@
-# Corner bank control, constraints
+# Corner bank and mode control, constraints
 
 create_clock -name clk -period 10.0 [get_ports clk]
 

@@ -1,4 +1,4 @@
-# Corner bank control, global routing
+# Corner bank and mode control, global routing
 
 # Hold back 30% of each layer's capacity, so that detailed routing finds room near the pins.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3

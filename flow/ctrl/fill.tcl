@@ -1,4 +1,4 @@
-# Corner bank control, fillers
+# Corner bank and mode control, fillers
 
 # Fill the rows before detailed routing, so that the router works around the fillers' shapes.
 # The flow's own fill step after routing then finds no gap left.

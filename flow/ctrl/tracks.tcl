@@ -1,4 +1,4 @@
-# Corner bank control, routing tracks
+# Corner bank and mode control, routing tracks
 
 # Lay Metal1 to Metal5 on the cells' 0.48 x 0.42 um pin grid, which the platform's tracks miss.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
