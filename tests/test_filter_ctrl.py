@@ -1,6 +1,7 @@
 """Known-answer tests of the code-load bench's measurements"""
 
 import math
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -103,7 +104,7 @@ def test_code_readback_needs_its_inputs():
     assert "code_at_1us" not in found
 
 
-def logic_loop(timescale=True, image=None):
+def logic_loop(timescale=True, image=None, replace=()):
     """The control logic through its bridges and cells, with ctrl compiled into a folder of its own."""
     folder = Path(tempfile.mkdtemp(prefix="bblpf_ctrl_"))
     sources = [spice.ROOT / "rtl/ctrl.sv"]
@@ -114,6 +115,9 @@ def logic_loop(timescale=True, image=None):
     include = (spice.ROOT / "benches/lib/ctrl_logic.inc").read_text()
     assert "$ROOT/build/ctrl/ctrl.vvp" in include
     include = include.replace("$ROOT/build/ctrl/ctrl.vvp", str(image or folder / "ctrl.vvp"))
+    for old, new in replace:
+        assert old in include
+        include = include.replace(old, new)
     (folder / "ctrl_logic.inc").write_text(include)
     found, log, code = run_case("ctrl_logic_loop.sp", [("KIT/", f"{spice.KIT}/")], folder)
     assert code == 0, log[-2000:]
@@ -127,6 +131,22 @@ def test_logic_loop_loads_the_code():
     assert found["code_before"] == 26
     assert found["code_after"] == 33
     assert 400e-9 < found["code5_rise"] < 410e-9
+    assert found["biquad_code_before"] == 26
+    assert found["biquad_code_after"] == 26
+    assert found["biquad_enable_before"] < 0.1
+    assert found["biquad_enable_after"] < 0.1
+
+
+def test_logic_loop_loads_the_biquad_settings_with_the_code():
+    print("tying the biquad's inputs to code 37 and enable 1, which flips every one of its bits")
+    found = logic_loop(replace=[(".param biquad_code_tie=26 biquad_enable_tie=0",
+                                 ".param biquad_code_tie=37 biquad_enable_tie=1")])
+    assert found["code_before"] == 26
+    assert found["code_after"] == 33
+    assert found["biquad_code_before"] == 26
+    assert found["biquad_code_after"] == 37
+    assert found["biquad_enable_before"] < 0.1
+    assert found["biquad_enable_after"] > 1.1
 
 
 @pytest.mark.parametrize("timescale, image", [(False, None), (True, "/nonexistent/ctrl.vvp")])
@@ -134,3 +154,49 @@ def test_logic_loop_without_the_logic_reads_no_code(timescale, image):
     found = logic_loop(timescale, image)
     assert found["code_before"] != 26
     assert found["code_after"] != 33
+
+
+def port_bits(rtl):
+    """Direction and bit name of every port in a module's header, a bus MSB first, in port order."""
+    header = rtl[rtl.index(") (") + 3:rtl.index(");")]
+    bits = []
+    for match in re.finditer(r"(input|output)\s+logic\s*(\[WIDTH-1:0\])?\s*(\w+)", header):
+        direction, bus, name = match.groups()
+        bits += [(direction, f"{name}{bit}") for bit in range(5, -1, -1)] if bus else [(direction, name)]
+    return bits
+
+
+def cosim_bits(include):
+    """Direction and bit name of every d_cosim port, outputs without their _logic suffix."""
+    text = re.sub(r"\n\+", " ", include)
+    line = next(line for line in text.splitlines() if line.startswith("actrl "))
+    inputs, outputs = (vector.split() for vector in re.findall(r"\[([^\]]*)\]", line))
+    return [("input", name) for name in inputs] + [("output", name.removesuffix("_logic")) for name in outputs]
+
+
+def test_port_reader_on_a_known_header():
+    rtl = "module m #(parameter int WIDTH = 6) (\n  input logic clk,\n  input logic [WIDTH-1:0] value_in,\n" \
+          "  output logic [WIDTH-1:0] value\n);\nendmodule\n"
+    bits = port_bits(rtl)
+    assert bits[:2] == [("input", "clk"), ("input", "value_in5")]
+    assert bits[-1] == ("output", "value0")
+    assert len(bits) == 13
+
+
+def test_cosim_vectors_follow_the_port_order():
+    print("comparing the d_cosim vectors with the ports of rtl/ctrl.sv")
+    ports = port_bits((spice.ROOT / "rtl/ctrl.sv").read_text())
+    assert len(ports) == 30
+    include = (spice.ROOT / "benches/lib/ctrl_logic.inc").read_text()
+    assert cosim_bits(include) == ports
+
+
+@pytest.mark.parametrize("old, new", [
+    ("biquad_enable_in load]\n+ [ready", "load biquad_enable_in]\n+ [ready"),
+    ("biquad_code0_logic\n+ biquad_enable_logic]", "biquad_enable_logic\n+ biquad_code0_logic]"),
+])
+def test_cosim_order_check_sees_a_swap(old, new):
+    print(f"swapping {old!r} in the d_cosim vectors")
+    include = (spice.ROOT / "benches/lib/ctrl_logic.inc").read_text()
+    assert old in include
+    assert cosim_bits(include.replace(old, new)) != port_bits((spice.ROOT / "rtl/ctrl.sv").read_text())
