@@ -104,6 +104,13 @@ def test_code_readback_needs_its_inputs():
     assert "code_at_1us" not in found
 
 
+def biquad_reset_code():
+    """The biquad's reset code, from its one parameter in the RTL."""
+    match = re.search(r"BIQUAD_DEFAULT_CODE = 6'd(\d+)", (spice.ROOT / "rtl/ctrl.sv").read_text())
+    assert match, "no BIQUAD_DEFAULT_CODE in rtl/ctrl.sv"
+    return int(match[1])
+
+
 def logic_loop(timescale=True, image=None, replace=()):
     """The control logic through its bridges and cells, with ctrl compiled into a folder of its own."""
     folder = Path(tempfile.mkdtemp(prefix="bblpf_ctrl_"))
@@ -131,7 +138,7 @@ def test_logic_loop_loads_the_code():
     assert found["code_before"] == 26
     assert found["code_after"] == 33
     assert 400e-9 < found["code5_rise"] < 410e-9
-    assert found["biquad_code_before"] == 26
+    assert found["biquad_code_before"] == biquad_reset_code()
     assert found["biquad_code_after"] == 26
     assert found["biquad_enable_before"] < 0.1
     assert found["biquad_enable_after"] < 0.1
@@ -143,7 +150,7 @@ def test_logic_loop_loads_the_biquad_settings_with_the_code():
                                  ".param biquad_code_tie=37 biquad_enable_tie=1")])
     assert found["code_before"] == 26
     assert found["code_after"] == 33
-    assert found["biquad_code_before"] == 26
+    assert found["biquad_code_before"] == biquad_reset_code()
     assert found["biquad_code_after"] == 37
     assert found["biquad_enable_before"] < 0.1
     assert found["biquad_enable_after"] > 1.1
