@@ -173,6 +173,10 @@ module ctrl_tb;
       $fatal(1, "ctrl_tb: missing +step");
     if (!$value$plusargs("expected=%s", expected_path))
       $fatal(1, "ctrl_tb: missing +expected");
+
+    // read the biquad's reset code from the RTL
+    // Its value is kept in one parameter of ctrl until the biquad's trim sets it, so the bench
+    // takes it from there.
     biquad_reset_code = dut.BIQUAD_DEFAULT_CODE;
 
     // read the expected gain at each code
@@ -216,6 +220,8 @@ module ctrl_tb;
     load_settings(6'd63, 6'd26, 1'b0);
     load_settings(6'd40, 6'd63, 1'b1);
     load_settings(6'd12, 6'd0, 1'b0);
+
+    // move only the biquad's settings, then repeat that load
     load_settings(6'd12, 6'd50, 1'b1);
     load_settings(6'd12, 6'd50, 1'b1);
     $display("ctrl_tb: loads done");
