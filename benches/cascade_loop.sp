@@ -4,6 +4,7 @@ Loops of the second-order stage
 .include lib/cascade_probed.inc
 
 vsupply vdd 0 dc {vdd}
+vbiquad_supply vdd biquad_vdd dc 0
 vin_cm in_cm 0 dc 0.9
 vin_p in_p in_cm dc 0 ac 0
 vin_n in_n in_cm dc 0 ac 0

@@ -3,7 +3,7 @@
 module ctrl #(
   parameter int WIDTH = 6,
   parameter logic [WIDTH-1:0] DEFAULT_CODE = 6'd26,
-  parameter logic [WIDTH-1:0] BIQUAD_DEFAULT_CODE = 6'd26
+  parameter logic [WIDTH-1:0] BIQUAD_DEFAULT_CODE = 6'd29
 ) (
   input  logic             clk,
   input  logic             rst_n,

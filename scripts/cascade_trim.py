@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from bank_trim import TARGET_MHZ, TrimError, read_figure, read_temperature, step_pct, trim_search  # noqa: E402
 from model_bench import KIT_INIT, BenchError, run_deck  # noqa: E402
 
-BIQUAD_DEFAULT_CODE = 35
+BIQUAD_DEFAULT_CODE = 29
 CODE_BITS = 6
 PINS = re.compile(r"(?m)^code_pins (.*)$")
 CASCADE_FIGURES = ("gain_db", "f3db_mhz", "peaking_db", "atten_60mhz_db", "biquad_q", "biquad_f0_mhz")

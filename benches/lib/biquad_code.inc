@@ -1,7 +1,7 @@
 * Second-order stage's code and enable pins
 * Each pin is the supply or ground through 1 kOhm, as from a logic output. A bench that trims or
 * sweeps sets the parameters biquad_code and biquad_on.
-.param biquad_code=35 biquad_on=1
+.param biquad_code=29 biquad_on=1
 ebiquad_code5 biquad_code5_drive 0 vdd 0 {floor(biquad_code/32) - 2*floor(biquad_code/64)}
 rbiquad_code5 biquad_code5_drive biquad_code5 1k
 ebiquad_code4 biquad_code4_drive 0 vdd 0 {floor(biquad_code/16) - 2*floor(biquad_code/32)}

@@ -1,19 +1,20 @@
 * Third-order filter with the second-order stage's loops probed
 * The blocks are joined exactly as in bblpf3 and biquad. Every probe is a 0 V source or a 0 A
-* current source, so the operating point is that of bblpf3.
+* current source, so the operating point is that of bblpf3. The second-order stage's blocks sit on
+* their own supply node, which the deck joins to vdd through a 0 V source to read its current.
 
 xbias vdd 0 vbn vbp bias
 xota vdd 0 vxn vxp vout1p vout1n vbn vbp vcmfb ota
 xcmfb vdd 0 vout1p vout1n vocm vbn vcmfb cmfb
 xnet vinp vinn vxp vxn vout1p vout1n vdd 0 code5 code4 code3 code2 code1 code0 rcnet
 
-xenable vdd 0 biquad_enable vbn vbp biquad_vbn biquad_vbp vcmfb1 vcmfb2 biquad_enable
-xota1 vdd 0 x1n x1p ota1_outp ota1_outn biquad_vbn biquad_vbp vcmfb1 biquad_ota
-xcmfb1 vdd 0 o1p o1n vocm biquad_vbn cmfb1_vcmfb cmfb
-xota2a vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
-xota2b vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
-xcmfb2 vdd 0 voutp voutn vocm biquad_vbn cmfb2_vcmfb cmfb
-xbiquad_net vout1p vout1n x1p x1n o1p o1n x2p x2n voutp voutn vdd 0 biquad_code5 biquad_code4 biquad_code3
+xenable biquad_vdd 0 biquad_enable vbn vbp biquad_vbn biquad_vbp vcmfb1 vcmfb2 biquad_enable
+xota1 biquad_vdd 0 x1n x1p ota1_outp ota1_outn biquad_vbn biquad_vbp vcmfb1 biquad_ota
+xcmfb1 biquad_vdd 0 o1p o1n vocm biquad_vbn cmfb1_vcmfb cmfb
+xota2a biquad_vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
+xota2b biquad_vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
+xcmfb2 biquad_vdd 0 voutp voutn vocm biquad_vbn cmfb2_vcmfb cmfb
+xbiquad_net vout1p vout1n x1p x1n o1p o1n x2p x2n voutp voutn biquad_vdd 0 biquad_code5 biquad_code4 biquad_code3
 + biquad_code2 biquad_code1 biquad_code0 biquad_net
 
 * differential loop probes of both integrators
