@@ -107,6 +107,9 @@ def at_code(code):
 
 # Operating point and small-signal decks
 
+FIRST_STAGE_OTA = ["xbias vdd 0 vbn vbp bias", "xcmfb vdd 0 outp_drive outn_drive vocm vbn vcmfb cmfb",
+                   "xota vdd 0 inp_pin inn_pin outp_pin outn_pin vbn vbp vcmfb ota"]
+
 def ac_lines(run, sources, probes):
     """Control lines that run one antiphase excitation at both frequencies and print the probes."""
     lines = []
@@ -142,14 +145,16 @@ def operating_point(header, netlist, folder, code):
     return dict(zip(("vxp", "vxn", "outp", "outn", "vocm", "vinp", "vinn"), values))
 
 
-def ota_twoport(header, netlist, point, folder):
-    """Half-circuit Y parameters of the OTA at its pins: port 1 is inn (the filter's vxp), port 2 is outp."""
+def ota_twoport(header, netlist, point, folder, amplifier=FIRST_STAGE_OTA, name="twoport"):
+    """Half-circuit Y parameters of the OTA at its pins: port 1 is inn (the filter's vxp), port 2 is outp.
+
+    amplifier holds the lines that bias an OTA, or OTAs in parallel, between the pins inp_pin,
+    inn_pin, outp_pin and outn_pin, with its CMFB sensing outp_drive and outn_drive.
+    """
     sources = [f"vdrive_inp inp_drive 0 dc {point['vxn']}", f"vdrive_inn inn_drive 0 dc {point['vxp']}",
                f"vdrive_outp outp_drive 0 dc {point['outp']}", f"vdrive_outn outn_drive 0 dc {point['outn']}"]
     text = head(header, netlist, "OTA two-port") + "\n".join([
-        "vsupply vdd 0 dc {vdd}", f"vref vocm 0 dc {point['vocm']}",
-        "xbias vdd 0 vbn vbp bias", "xcmfb vdd 0 outp_drive outn_drive vocm vbn vcmfb cmfb",
-        "xota vdd 0 inp_pin inn_pin outp_pin outn_pin vbn vbp vcmfb ota",
+        "vsupply vdd 0 dc {vdd}", f"vref vocm 0 dc {point['vocm']}", *amplifier,
         "vsense_inp inp_drive inp_pin 0", "vsense_inn inn_drive inn_pin 0",
         "vsense_outp outp_drive outp_pin 0", "vsense_outn outn_drive outn_pin 0", *sources,
         ".control", "set num_threads=1", "op",
@@ -158,14 +163,14 @@ def ota_twoport(header, netlist, point, folder):
         *ac_lines("out", [("vdrive_outp", 0), ("vdrive_outn", 180)],
                   {"y12": "(i(vsense_inn) - i(vsense_inp))", "y22": "(i(vsense_outp) - i(vsense_outn))"}),
         ".endc", ".end", ""])
-    found = results(run_deck("twoport", text, folder), 8)
+    found = results(run_deck(name, text, folder), 8)
 
     # each half current is half the difference, each half voltage is 0.5
     return {name: {frequency: value for (key, frequency), value in found.items() if key.startswith(name)}
             for name in ("y11", "y21", "y12", "y22")}
 
 
-def cmfb_load(header, netlist, point, folder):
+def cmfb_load(header, netlist, point, folder, name="cmfb"):
     """Half-circuit admittance that the CMFB's inputs put on each output."""
     text = head(header, netlist, "CMFB input admittance") + "\n".join([
         "vsupply vdd 0 dc {vdd}", f"vref vocm 0 dc {point['vocm']}", "xbias vdd 0 vbn vbp bias",
@@ -175,7 +180,7 @@ def cmfb_load(header, netlist, point, folder):
         ".control", "set num_threads=1", "op",
         *ac_lines("out", [("vdrive_outp", 0), ("vdrive_outn", 180)], {"ycmfb": "(i(vsense_outp) - i(vsense_outn))"}),
         ".endc", ".end", ""])
-    found = results(run_deck("cmfb", text, folder), 2)
+    found = results(run_deck(name, text, folder), 2)
     return {frequency: value for (_, frequency), value in found.items()}
 
 
