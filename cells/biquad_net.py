@@ -6,7 +6,7 @@ from pathlib import Path
 BITS = 6
 FIXED_UNITS = 70
 UNIT = "w=2.25u l=2.25u"
-SWITCH_WIDTH_UM = 3.5
+SWITCH_WIDTH_UM = 2.0
 KEEPER = "w=0.15u l=5u ng=1"
 RESISTOR_SEGMENTS = {"rin": (3.75, 14.30), "rfb": (4.0, 15.28), "r2": (4.0, 15.28), "rq": (4.2, 16.06)}
 HALVES = {"p": "n", "n": "p"}
