@@ -1,13 +1,13 @@
 # Baseband low-pass filter
 
 CONFIG := signoff/bblpf.toml
-CONFIGS := signoff/bblpf.toml signoff/range.toml signoff/extremes.toml signoff/ota.toml signoff/ctrl.toml
+CONFIGS := signoff/bblpf.toml signoff/cascade.toml signoff/range.toml signoff/extremes.toml signoff/ota.toml signoff/ctrl.toml
 BENCH ?= filter_ac
 CORNER ?= tt
 PYTHON ?= python3
 
 .PHONY: all build test signoff ci sim rtl crossings characterize clean layout layout-png extract uniform plots linearity \
-	logic flow ctrl-cases
+	logic flow ctrl-cases biquad-study biquad-net
 
 all: build
 
@@ -40,6 +40,14 @@ ci: build extract rtl test
 # the range's crossings, outside CI, at most five points a configuration
 crossings: extract
 	for config in characterization/crossings_*.toml; do signoff run $$config || exit 1; done
+
+# the second stage's topology and OTA size study on transistors, outside CI
+biquad-study:
+	$(PYTHON) characterization/biquad_study.py
+
+# the second stage's network, written by its generator
+biquad-net:
+	$(PYTHON) cells/biquad_net.py
 
 # the model's distortion over level and frequency at tt, outside CI
 linearity: extract

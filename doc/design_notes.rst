@@ -880,6 +880,176 @@ steady offset included. An open branch's node follows the output down to about -
 weak keeper, and a branch that opens is pulled to vss within about 200 ns. Neither shows in the
 differential output.
 
+Second-order stage
+------------------
+
+The third-order mode adds a fully differential Tow-Thomas biquad after the first stage. The
+first stage gives the real pole at 20 MHz, and the biquad gives f0 = 20 MHz, Q = 1 and unit gain,
+so the cascade is a third-order Butterworth low-pass with its -3 dB point at 20 MHz. The lossy
+integrator (OTA 1, damping resistor Rq across its capacitor) drives the output integrator (OTA 2),
+whose outputs return to OTA 1's virtual grounds through Rfb with the halves crossed, which gives
+the loop its inversion without a third amplifier. Ideally f0 = 1/(2 pi R C) and Q = Rq/R, with
+R = Rfb = R2, and the gain is Rfb/Rin. The top cell ``bblpf3`` joins the first stage's four blocks
+and the biquad (``cells/biquad.spice``), and brings out both stages' outputs, so that the first
+stage's output (vout1p, vout1n) serves the first-order mode and the biquad's (voutp, voutn) the
+third-order mode, with the 1 pF load on the latter.
+
+**Topology and OTA size.** The first stage's OTA cannot serve the biquad. Its pair's 1.7 mm of
+gate puts a few pF on each virtual ground, so its loop gain is near 1 at 20 MHz (review item Y1).
+The choice was gated on a study on transistors with ideal R and C, the bias and CMFB of the first
+stage, and a 1 pF load, at the four corners and the slow and fast crossings (``make
+biquad-study``, which writes ``characterization/biquad_study.txt``). The crossover is that of the
+output amplifier's loop, broken at its outputs by double injection, which is the feedback factor
+times the loaded UGF. The supply current includes the bias and the CMFBs, and the noise is
+referred to the stage's own differential input at 1 MHz with the resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (output amplifier's instances)
+     - Q, six points
+     - f0 of the -90 degree point
+     - Crossover over f0
+     - Supply at tt
+     - Noise at tt
+   * - Tow-Thomas on the first stage's OTA (one)
+     - 1.61 to 2.40
+     - 10.8 to 12.8 MHz
+     - 0.6 to 0.8
+     - 4.02 mA
+     - 74.9 nV/rtHz
+   * - Tow-Thomas, m = 4 pair, 800 uA (two)
+     - 0.98 to 1.04
+     - 16.5 to 17.1 MHz
+     - 9.9 to 12.2
+     - 3.36 mA
+     - 41.6 nV/rtHz
+   * - Tow-Thomas, m = 2 pair, 800 uA (two)
+     - 0.93 to 0.98
+     - 16.9 to 17.4 MHz
+     - 13.2 to 16.4
+     - 3.35 mA
+     - 41.7 nV/rtHz
+   * - Tow-Thomas, m = 2, quarter-width dummies, 1 pF (two)
+     - 0.90 to 0.94
+     - 16.4 to 16.8 MHz
+     - 15.8 to 19.6
+     - 3.35 mA
+     - 38.3 nV/rtHz
+   * - Multiple feedback, m = 2, C2 = 0.2 pF (two)
+     - 0.95 to 1.04
+     - 16.8 to 17.3 MHz
+     - 5.7 to 7.0
+     - 2.24 mA
+     - 52.4 nV/rtHz
+   * - Multiple feedback, m = 2, C2 = 0.4 pF (two)
+     - 0.94 to 1.00
+     - 17.6 to 17.9 MHz
+     - 9.2 to 11.4
+     - 2.23 mA
+     - 37.6 nV/rtHz
+
+The Tow-Thomas was chosen. Both of its capacitors sit between a virtual ground and an output,
+so the first stage's bank (switches on the virtual-ground side, where the voltage barely moves)
+serves each integrator unchanged, and Q = Rq/R is a resistor ratio that no code moves. The
+single-OTA multiple-feedback stage saves about 1.1 mA (one OTA instance and one CMFB fewer) and
+has the same Q spread, but its large capacitor (nine times the small one for Q = 1 with equal
+resistors) hangs from a node that swings with the signal, so its bank's switches would see the
+signal, and Q would rest on the ratio of two banks. The noise of the two is alike at equal
+resistance.
+
+The scaled OTA keeps the first stage's topology and units: the T_m pair of 8.8 um fingers at
+L_u = 0.15 um and the first stage's current density, split PMOS composite loads of 5 um slices at
+L_u = 0.3 um, half on vbp and half on the CMFB, the neutralizing dummies and the 1 um tail units.
+What changes is the count and m. The pair has m = 2 and 8 source fingers, so its input capacitance
+stays below the integrating capacitor and the feedback factor near 0.8. The loads have m = 2,
+because m = 6 put about 1 pF of drain on each output. One instance serves the lossy integrator,
+and two in parallel serve the output integrator, which drives the 1 pF load. The dummies are a
+quarter of the drain unit, which keeps most of the Cgd cancellation for 10% more crossover than
+half-width ones.
+
+**Crossover short of 15 f0.** With ideal R and C the chosen sizes reach 15.8 to 19.6 f0 at every
+point. As built, the output integrator's loop crosses at 237 to 296 MHz, 11.8 to 14.8 f0, at the
+trimmed codes (``signoff run signoff/cascade.toml``; 239 to 299 MHz at the crossings of ``make
+crossings``). Three things take it: the loads need 30 slices a half instead of 24 at m = 2 to hold
+the output common mode (below), the bank's switches hang on the virtual grounds, and the schematic
+carries wire loads. The loads' drain units and the pair then set most of the output
+capacitance, not the 1 pF load, so more current buys little: a third instance of the OTA in
+parallel raised the crossover by 9% (269 to 293 MHz at tt, 249 to 273 MHz at ss_cold, both at the
+default codes) for another 0.8 mA, and loads of m = 1 (39 slices) by 8% at tt and ss_cold, with
+the loads no longer composites (scratch runs of ``cascade_loop`` on modified copies). Neither was
+kept. Q is within 4% of 1 at every point anyway, because the lag of each integrator is matched by
+the damping (Rq = 1.05 R) and varies little, since the bias holds gm times R.
+
+**Common mode and gain.** At m = 2 a load slice carries about 78% of the current of an m = 6 slice
+at the same gate voltage (W_eq/L_eq of 11.1 against 14.3), so with 24 slices the loads fell short
+of the tail and the output common mode sat 45 mV below vocm at tt. 30 slices a half put it at
++5 mV at tt and within 21 mV at every point. With Rin = Rfb = 8 kOhm the cascade gave 5.47 dB at
+2 MHz at tt: the OTAs' finite gain cost the biquad 0.36 dB, and the biquad's 8 kOhm input cost the
+first stage 0.26 dB. Rin = 7.5 kOhm gives 6.02 dB.
+
+**Banks.** Each integrating capacitor is 70 fixed units and six binary branches of 1 to 32 units,
+each unit 2.25 um x 2.25 um (7.9 fF), one code for all four banks. A PMOS switch of 2 um a unit
+joins each branch to the virtual ground, which at ss, -40 C, 1.32 V and a virtual ground of 0.8 V
+gives each branch a time constant of about 30 ps; 3.5 um a unit cost 8% of the crossover. One
+inverter per bit and half drives the switches of both integrators. ``cells/biquad_net.py`` writes
+the netlist, and a test holds the committed netlist to its output.
+
+**Trim.** The biquad's 7.5 kOhm input loads the first stage, whose corner falls from 20.4 to
+18.6 MHz at code 26 at tt. ``cascade_trim`` therefore trims the first stage inside the cascade, on
+its own output's -3 dB point, and then the biquad's code for the cascade's -3 dB point. The trimmed
+codes are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - First stage's code
+     - Biquad's code
+   * - tt
+     - 21
+     - 29
+   * - ss_cold
+     - 21
+     - 15
+   * - ss_hot
+     - 12
+     - 9
+   * - ff_hot
+     - 21
+     - 45
+   * - slow devices, low passives, -40 C, 1.32 V
+     - 43
+     - 57
+   * - fast devices, high passives, 85 C, 1.14 V (``make crossings``)
+     - 4
+     - 5
+   * - fast devices, low passives, -40 C, 1.32 V (``make crossings``)
+     - 35
+     - 55
+
+The biquad's codes span 5 to 57 over these points, so each end keeps five or six codes, about 3%
+of f0. ctrl resets the biquad's code to 29, its tt trim.
+
+**Enable.** ``biquad_enable`` passes vbn and vbp to the stage through transmission gates while its
+enable input is high. Low, it holds the stage's vbn at vss and vbp at vdd and pulls both CMFBs'
+vcmfb to vdd, so the tails, the loads and the CMFBs carry no current. The outputs then follow the
+first stage's outputs through the network, at 0.70 to 0.81 V over the corners. The stage draws
+3.08 mA at tt when on and 0.2 uA when off (5.9 uA at ff_hot, the PMOS loads' leakage), and the
+whole filter 5.30 mA in the third-order mode and 2.22 mA in the first-order mode.
+
+**Results.** Every row of ``signoff run signoff/cascade.toml`` holds at the four corners and at
+slow devices, low passives, -40 C and 1.32 V, on the first stage's extracted OTA with the
+biquad's schematics, and at the five points of ``characterization/crossings_cascade.toml``. At
+the trimmed codes the cascade's corner lies at 19.96 to 20.04 MHz, its peaking is at most 0.23 dB
+(ss_cold), its attenuation at 60 MHz at least 31.5 dB (ff_hot) and its gain at 2 MHz 6.02 dB at
+tt. Q is 0.969 (ff_hot) to 1.020 (ss_cold), 0.976 to 1.009 at the crossings. The integrator loops
+keep at least 97.4 degrees and the common-mode loops at least 69.7 degrees (at the fast, cold,
+low-passive crossing). Under the 0.5 Vppd tone the biquad's output common mode stays within
+19.8 mV of vocm, and the whole cascade settles within 0.47 us of either supply ramp. The
+input-referred noise at 1 MHz with the resistors is 35.5 nV/rtHz at tt, of which the first
+stage's resistors give most.
+
 Design failures
 ---------------
 

@@ -15,7 +15,7 @@ opened the core's loop at eight corners, and checked the dummies' headroom, the 
 the OTA's layout and the real-number model added W6 to W9. A reading of the plan for the corner
 bank, the control logic, the drawn filter and the second-order stage found Y1 to Y5 and Z1 to Z4.
 Y2, Y4 and Z2 to Z4 are entered below with the bank, and Y5 and Z1 with the control logic and
-the model's distortion. Y1 and Y3 concern the second stage and are entered when it is built. The last
+the model's distortion. Y1 and Y3 are entered with the second stage, at the end. The last
 column names the bench, test or run that covers each row. An independent reading of the bank as
 built ran every code at 15 points of the range that no configuration holds, code steps during a
 tone, the open branches' operating point, the switches with the virtual ground at 0.8 V and the
@@ -307,7 +307,9 @@ trim over mismatch samples, and added U1.
        so 18 ps or less for every branch). The second stage's loops at the crossings stay open
        with that stage.
      - ``bank_trim`` at slow devices, low passives, -40 C, 1.32 V in ``signoff/extremes.toml``
-       (75.2 degrees at code 52); the second stage is on ``signoff/pending``
+       (75.2 degrees at code 52); the second stage's integrator and common-mode loops at that point
+       in ``signoff/cascade.toml`` (at least 97.4 and 71.8 degrees at the trimmed codes), and at
+       the five crossings of ``characterization/crossings_cascade.toml`` (``make crossings``)
    * - Z2
      - Under the nominal 0.5 Vppd tone at ss_cold the output common mode peaks 33.9 mV from vocm
        (window 30 mV), and with the source common mode at 0.8 V it averages 34.2 mV and peaks at
@@ -370,3 +372,25 @@ trim over mismatch samples, and added U1.
        trimmed at the operating temperature and gives the drift. The automatic calibration that
        the plan gives the control logic must run again when the temperature moves.
      - ``bank_trim`` prints drift_cold_pct and drift_hot_pct at tt
+   * - Y1
+     - The first stage's OTA cannot serve the second stage: its feedback factor at 20 MHz is about
+       0.06, so a Tow-Thomas of two such OTAs gave Q of 1.8 to 3.8 and f0 near 11 MHz over the four
+       corners.
+     - high
+     - The second stage uses the same OTA topology and units scaled (m = 2 pair of 8 fingers,
+       800 uA, m = 2 loads), one instance for the lossy integrator and two for the output one. A
+       study on transistors at six points chose the Tow-Thomas over a multiple-feedback stage. As
+       built, the output integrator's loop crosses at 11.8 to 14.8 f0, short of the plan's 15 f0,
+       and Q is 0.969 to 1.020 at the trimmed codes.
+     - ``make biquad-study`` (``characterization/biquad_study.txt``, where the first stage's OTA
+       gives Q of 1.61 to 2.40); ``cascade_biquad_q`` and ``cascade_biquad_q_default`` at the five
+       points of ``signoff/cascade.toml`` and of ``make crossings``
+   * - Y3
+     - The first stage and a second stage together draw far more than the first stage's 2.5 mA
+       supply row.
+     - high
+     - The supply row stays on the first-order filter in ``signoff/bblpf.toml``. The second stage
+       has an enable, and off it draws 0.2 uA at tt. The whole filter draws 5.30 mA in the
+       third-order mode and 2.22 mA in the first-order mode at tt.
+     - ``supply_current`` in ``signoff/bblpf.toml``; ``cascade_supply_current``,
+       ``cascade_first_order_current`` and ``cascade_disabled_current`` in ``signoff/cascade.toml``

@@ -9,8 +9,11 @@ of swing. A beta-multiplier on an rppd resistor, whose core is a replica of the 
 the OTA, so the pair's gm tracks the network's resistors. A differential-difference pair holds
 the output common mode at vocm. Each feedback capacitor is a 6-bit bank of MIM units, switched
 from the code pins, so the corner can be trimmed to 20 MHz within 3% at any point of the range.
-A small synchronous block, `ctrl`, holds the code for the SoC and changes every bit on one clock
-edge.
+A second-order stage can follow: a Tow-Thomas biquad (f0 20 MHz, Q 1, unit gain) on a scaled
+copy of the OTA, with a bank and a common-mode loop of its own. Together the two stages make a
+third-order Butterworth low-pass with its -3 dB point at 20 MHz, and an enable turns the second
+stage off, so the IP runs as a first-order or a third-order filter. A small synchronous block,
+`ctrl`, holds both codes and the mode for the SoC and changes every bit on one clock edge.
 
 ```
             Rin                          Rf || Cf
@@ -26,6 +29,10 @@ edge.
  bias ---- vbp ----> fixed half of each PMOS load
  cmfb <--- voutp, voutn, vocm;  cmfb ---- vcmfb ----> controlled half of each PMOS load
  code5..code0 ----> inverters ----> switches of the MIM bank in each Cf
+
+ voutp/voutn of the first stage (vout1p, vout1n in bblpf3) ----> biquad ----> voutp, voutn
+ biquad: lossy integrator (OTA 1, Rq || C1) -> integrator (OTA 2 x2, C2) -> Rfb, crossed, back to OTA 1
+ biquad_code5..0 ----> both integrators' banks;  biquad_enable ----> bias gates and CMFB pull-ups
 ```
 
 ## Results
@@ -113,14 +120,61 @@ The settling and gain after a load come from `filter_ctrl`, which runs the whole
 zero crossing of a 2 MHz, 0.5 Vppd tone, reads the code back from the pins and measures the
 output against a sine fitted 1 us after the load.
 
+## Third-order mode
+
+The third-order filter (`cells/bblpf3.spice`) is judged by `signoff run signoff/cascade.toml` at
+tt, ss_cold, ss_hot, ff_hot and slow devices with low passives at -40 C and 1.32 V, where the
+loops have least margin, on the first stage's extracted OTA and the second stage's schematics.
+The specification names no limit for this mode, so every row is the project's own. The command
+bench `cascade_trim` trims the first stage inside the cascade, then the second stage's code for
+the cascade's -3 dB point, and runs the loops at those codes.
+
+| Row (project's own) | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Second stage's Q at the trimmed codes | 0.9 to 1.1 | 0.969 to 1.020 | ff_hot, ss_cold |
+| Second stage's Q at the default codes | 0.9 to 1.1 | 0.979 to 1.036 | tt, slow crossing |
+| Least phase margin of the two integrator loops | at least 60 deg | 97.4 deg | slow crossing |
+| Least phase margin of the two common-mode loops | at least 60 deg | 71.8 deg | slow crossing |
+| Cascade's passband gain at 2 MHz, tt | 5.52 to 6.52 dB | 6.02 dB | tt |
+| Cascade's peaking | at most 0.5 dB | 0.23 dB | ss_cold |
+| Cascade's -3 dB corner at the trimmed codes | 19.4 to 20.6 MHz | 19.96 to 20.04 MHz | tt, ss_hot |
+| Cascade's attenuation at 60 MHz | at least 25 dB | 31.5 dB | ff_hot |
+| Largest corner step from the second stage's trimmed code | at most 3% | 0.61% | ss_cold |
+| Second stage's output common mode under the 0.5 Vppd tone | at most 30 mV | 19.8 mV | slow crossing |
+| Start-up of the cascade after 1 us and 20 us ramps | at most 2 us | 0.42 us | ss_cold, 1 us ramp |
+| Supply current, third-order mode, tt | at most 6 mA | 5.30 mA | tt |
+| Supply current, first-order mode with the second stage off, tt | at most 2.5 mA | 2.22 mA | tt |
+| Second stage's current when off | at most 20 uA | 5.9 uA | ff_hot |
+| Second stage's output level when off | 0.6 to 1.0 V | 0.70 to 0.81 V | ff_hot, slow crossing |
+| Cascade's input noise at 1 MHz, resistors included | at most 40 nV/rtHz | 35.5 nV/rtHz | tt |
+| Cascade model against transistors at 60 MHz | at most 0.5 dB | 0.089 dB | ss_cold |
+
+The same rows hold at five crossings outside CI (`make crossings`, which runs
+`characterization/crossings_cascade.toml`): Q 0.976 to 1.009, integrator loops at least 98.0
+degrees and common-mode loops at least 69.7 degrees, corner 19.95 to 20.03 MHz. The second
+stage's trimmed code runs from 5 (fast devices, high passives, 85 C, 1.14 V) to 57 (slow devices,
+low passives, -40 C, 1.32 V). The output integrator's loop crosses at 11.8 to 14.8 times f0, short
+of the 15 times that its sizing aimed at; `doc/design_notes.rst` gives the reasons and the
+topology study (`make biquad-study`).
+
+The cascade model (`cascade_model`, `scripts/cascade_model.py` and `model/biquad.sv`) drives the
+second stage's model, built from its OTAs' two-ports and its network at the cascade's operating
+point, from the first stage's model, and compares the cascade's gain at 60 MHz with an AC run of
+the same netlists, at the typical trim codes 21 and 29.
+
+## Open items and faults
+
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints on every run. Four deliberate slips are planted by the faults checks: a start-up
+which CI prints on every run. Six deliberate slips are planted by the faults checks: a start-up
 device on the wrong node (`tests/faults/startup_wrong_node.patch`, which must fail the bias
 start-up row), an input pair built with its narrow unit on the drain side
 (`tests/faults/composite_narrow_drain.patch`, which must fail the model's loaded-gain row and the
 OTA's), and a gate of the input pair's layout on the wrong input (`tests/faults/pair_gate_slip.patch`,
-which must fail LVS), and a code register that takes its three low bits on the falling clock edge
-(`tests/faults/ctrl_split_edge.patch`, which must fail the logic's testbench).
+which must fail LVS), a code register that takes its three low bits on the falling clock edge
+(`tests/faults/ctrl_split_edge.patch`) and a second-stage enable reset by rst_n instead of ready
+(`tests/faults/ctrl_enable_unsynced.patch`), both of which must fail the logic's testbench, and a
+second-stage damping resistor that ends on the wrong integrator's node
+(`tests/faults/biquad_damping_wrong_node.patch`, which must fail the second stage's Q row).
 
 ## Layout
 
@@ -144,6 +198,15 @@ renders the picture below.
 | vocm | input | output common-mode reference, 0.8 V, gates only |
 | code5 to code0 | input | corner bank code, code5 the most significant bit; a high bit adds its branch of 2^bit MIM units (3.6 fF each) to Cf in both halves, so a higher code lowers the corner; CMOS levels between vss and vdd, two inverter gates a pin; the benches set 26 |
 
+The third-order top `bblpf3` has the same pins, with these changes and additions.
+
+| Port | Direction | Description |
+|---|---|---|
+| vout1p, vout1n | output | first stage's output, gain -2; the output of the first-order mode, where the 1 pF load goes |
+| voutp, voutn | output | second stage's output, gain -2 in the passband, third-order Butterworth response at 20 MHz, 0.5 Vppd, 1 pF load |
+| biquad_code5 to biquad_code0 | input | second stage's bank code, both integrators; a high bit adds 2^bit units of 7.9 fF to each integrating capacitor, so a higher code lowers f0; two inverter gates a pin; the benches set 29 |
+| biquad_enable | input | high turns the second stage on; low cuts its bias, and it draws leakage only |
+
 The control logic `ctrl` sits beside the filter on the same supply and is clocked by the SoC's
 reference clock.
 
@@ -152,12 +215,21 @@ reference clock.
 | clk | input | reference clock, up to 100 MHz |
 | rst_n | input | reset, active low, asserted asynchronously and released through two flops |
 | code_in[5:0] | input | code from the SoC's register |
-| load | input | strobe, taken on a rising edge of clk where ready is high |
+| biquad_code_in[5:0] | input | second stage's code from the SoC's register |
+| biquad_enable_in | input | mode from the SoC's register, 1 for the third-order mode |
+| load | input | strobe that takes code_in, biquad_code_in and biquad_enable_in together on a rising edge of clk where ready is high |
 | ready | output | high from the second rising edge after rst_n's release; a load while it is low is refused |
-| code[5:0] | output | to code5 to code0, every bit on one edge, 26 while in reset |
+| code[5:0] | output | to code5 to code0, 26 while in reset |
+| biquad_code[5:0] | output | to biquad_code5 to biquad_code0, 29 while in reset |
+| biquad_enable | output | to biquad_enable, 0 while in reset, so the filter starts in the first-order mode |
+
+Every bit of code, biquad_code and biquad_enable changes on the load's edge.
 
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
-`rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The OTA core's layout is
+`rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The second stage's blocks
+are `biquad_ota.spice`, `biquad_net.spice` (written by `cells/biquad_net.py`, `make biquad-net`)
+and `biquad_enable.spice`, with two instances of `cmfb.spice`; `biquad.spice` joins them and
+`bblpf3.spice` joins both stages. The OTA core's layout is
 drawn by `layout/ota.py`, the control logic is `rtl/ctrl.sv` with its flow setup in `flow/ctrl/`
 and its testbenches in `benches/ctrl/`, the real-number model is `model/bblpf.sv`, and
 `doc/datasheet.rst` is the datasheet.
@@ -191,7 +263,7 @@ make sim BENCH=filter_ac CORNER=tt
 
 Any other bench of `signoff/bblpf.toml` runs the same way (for example `BENCH=ota_loop`). To run
 the netlist check, draw and extract the OTA, run the tests and print the open items, then the
-whole sign-off of the five configurations, as CI does:
+whole sign-off of the six configurations, as CI does:
 
 ```
 make ci
@@ -205,7 +277,8 @@ crossings`, outside CI, took 190 s there.
 `make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
 into `build/flow/ctrl/` (about a minute on one core).
 
-Outside CI, `make crossings` runs the range's crossing points, `make characterize` the
+Outside CI, `make crossings` runs the range's crossing points (the third-order filter's too), `make biquad-study` the second
+stage's topology study, `make characterize` the
 composite-transistor characterization, `make uniform` the comparison with a uniform device of equal
 gm and gds, `make linearity` the model's distortion sweep and `make plots` the datasheet's curves.
 `doc/design_notes.rst` and `doc/design_review.rst` record the design decisions and the review of
