@@ -1,8 +1,9 @@
 Baseband low-pass filter
 ========================
 
-The filter is a fully differential, first-order active-RC low-pass stage with a gain of -2
-(6.02 dB) and a 20 MHz corner, for the receive chain of a low-power radio in IHP SG13G2. One
+The filter is a fully differential active-RC low-pass filter with a gain of -2 (6.02 dB) and a
+20 MHz corner, for the receive chain of a low-power radio in IHP SG13G2. It runs as a first-order
+stage or, with its second-order stage on, as a third-order Butterworth filter. One
 single-stage OTA does the work without a cascode. Its input pair and its PMOS loads are
 trapezoidal T_m composite transistors, a narrow source-side unit in series with a wide drain-side
 unit, which give the output conductance of a long device while leaving the swing of a short one.
@@ -333,8 +334,9 @@ range (``make crossings``), where Q is 0.976 to 1.009 and the corner 19.95 to 20
 Control logic
 -------------
 
-The code is held by ``ctrl`` (``rtl/ctrl.sv``), a synchronous block on the filter's supply whose
-code outputs drive code5 to code0. It is clocked by the SoC's reference clock at up to 100 MHz.
+The codes and the mode are held by ``ctrl`` (``rtl/ctrl.sv``), a synchronous block on the
+filter's supply whose outputs drive code5 to code0, biquad_code5 to biquad_code0 and
+biquad_enable. It is clocked by the SoC's reference clock at up to 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -351,19 +353,32 @@ code outputs drive code5 to code0. It is clocked by the SoC's reference clock at
    * - code_in[5:0]
      - input
      - code from the SoC's register
+   * - biquad_code_in[5:0]
+     - input
+     - second stage's code from the SoC's register
+   * - biquad_enable_in
+     - input
+     - mode from the SoC's register, 1 for the third-order mode
    * - load
      - input
-     - strobe, taken on a rising edge of clk where ready is high
+     - strobe that takes code_in, biquad_code_in and biquad_enable_in together on a rising edge
+       of clk where ready is high
    * - ready
      - output
      - high from the second rising edge after rst_n's release
    * - code[5:0]
      - output
      - code to the filter's pins code5 to code0, 26 while in reset
+   * - biquad_code[5:0]
+     - output
+     - code to biquad_code5 to biquad_code0, 29 while in reset
+   * - biquad_enable
+     - output
+     - to biquad_enable, 0 while in reset
 
-While rst_n is low, code is 26 and ready is low. Ready rises on the second rising edge of clk
-after rst_n goes high. A load is taken on a rising edge where ready is high, and all six bits of
-code change on that edge. A load on an edge where ready is low is refused and must be strobed
+While rst_n is low, code is 26, biquad_code is 29, biquad_enable is 0 (the first-order mode) and
+ready is low. Ready rises on the second rising edge of clk after rst_n goes high. A load is taken
+on a rising edge where ready is high, and every bit of the three registers changes on that edge. A load on an edge where ready is low is refused and must be strobed
 again, so you should wait for ready after every reset. A load strobed on the first edge after the
 release is always refused.
 
@@ -375,21 +390,21 @@ release is always refused.
      - Value
    * - Failed checks of the testbench around the model
      - 0
-     - 0 of 43
+     - 0 of 102
    * - Unknown output bits after reset, Icarus
      - 0
      - 0
    * - Setup slack after routing, slow and fast library, 100 MHz, 5% derate
      - at least 0 ns
-     - 6.02 ns and 6.60 ns
+     - 5.97 ns and 6.58 ns
    * - Hold slack after routing, slow and fast library, 5% derate
      - at least 0 ns
-     - 0.124 ns and 0.106 ns
+     - 0.098 ns and 0.096 ns
    * - Violations after detailed routing
      - 0
      - 0
 
-The routed block is 115.2 um x 117.2 um with 43 cells (728 um2 of cell area) from the kit's
+The routed block is 115.2 um x 117.2 um with 88 cells (1428 um2 of cell area) from the kit's
 standard-cell library.
 
 A load during a tone disturbs the output only briefly. With ``ctrl`` in the loop (the RTL through
@@ -591,6 +606,11 @@ and feedback charge against output swing, its offset and its input noise, all fr
 at the same corner (``scripts/model_bench.py``). Its closed-loop gain at 60 MHz lies within
 0.021 dB of the transistors' at every corner, its gain at 20 MHz at codes 0 and 63 within
 0.12 dB, and its HD3 at 2 MHz and 0.5 Vppd within 0.9 dB.
+
+``model/biquad.sv`` adds the second stage, with each of its OTAs as a two-port read at the
+cascade's operating point, and the cascade's model (the first stage's driving the second's) lies
+within 0.089 dB of the transistors' gain at 60 MHz at the typical trim codes
+(``cascade_model`` in ``signoff/cascade.toml``). It is linear, without a swing term.
 
 The module ``bblpf_model`` has a ``code`` input, so that a testbench can drive it from ``ctrl``
 (``benches/ctrl/ctrl_tb.sv``). Its parameters are plusargs, one for each line of the model

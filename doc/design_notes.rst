@@ -571,6 +571,20 @@ The CMFB's gates are worth 0.14 dB at 60 MHz, a quarter of the 0.5 dB budget (0.
 first CMFB's wider pairs). The model's loaded DC gain lies within 0.02 dB of ``ota_loop``'s at
 every corner, and the composite fault takes it to 21.0 to 25.1 dB.
 
+The cascade's model (``model/biquad.sv``, run by ``cascade_model`` in ``signoff/cascade.toml``)
+drives the second stage's model from the first stage's within each step. The second stage is the
+Tow-Thomas's half circuit with the nodes x1, o1, x2 and o2, built branch by branch (Rin, Rq, the
+crossed Rfb, R2 and both banks' capacitance at the code, each node's capacitance to ground), with
+each OTA as the pi two-port of its schematic at its own integrator's pins: one instance for the
+lossy integrator and the two parallel instances of the output integrator read as one. Each CMFB's
+input admittance and the 1 pF load are added once. Every part is read at the cascade's operating
+point and at the typical trim codes 21 and 29. The first stage sees the second stage's input row
+as a load to ground in place of its own 1 pF load, and the model leaves out the current that x1's
+swing sends back through Rin, about 5% of that load's current at 60 MHz and about 0.01 dB of gain
+there. This model is linear, without a swing term. Its gain at 60 MHz lies within 0.089 dB of the
+transistors' at the five points of ``signoff/cascade.toml`` (0.040 dB at ff_hot to 0.089 dB at
+ss_cold) and within 0.082 dB at the crossings.
+
 Distortion
 ~~~~~~~~~~
 
@@ -826,6 +840,13 @@ recovery hazard that the synchronizer exists to avoid, so a refused load is the 
 Ready rises on the second rising edge after rst_n's release, and a load strobed on the first edge
 is refused (review item Y5).
 
+Beside the code, ctrl holds the second stage's code and its enable. One load takes all three on
+one edge, under the same ready rule, and all three registers share the reset through ready: code
+26, the second stage's code 29 (its trim at tt, one RTL parameter that the testbench reads) and the
+enable 0, so the filter leaves reset in the first-order mode. An enable register reset straight
+from rst_n, planted as ``tests/faults/ctrl_enable_unsynced.patch``, fails four of the testbench's
+checks.
+
 The code register is six flops on one clock, so a load changes every bit on one edge. The kit's
 library has no flop with an asynchronous set, so synthesis builds bits 1, 3 and 4, which reset
 high, from reset flops with inverted data and an inverter at the output. Those bits arrive a few
@@ -835,11 +856,13 @@ the RTL, not the routed netlist, and does not show this skew.
 
 The testbench around the model (``benches/ctrl/ctrl_tb.sv``, run by ``ctrl_sim``) resets the
 block, strobes loads during reset and on the first edge after release, loads codes 0, 63, 40 and
-12, holds load high while code_in moves, and resets again in operation. After each load it counts
-the changes of the code, which must be exactly one, and runs the model at 20 MHz to compare its
+12 with second-stage codes and enables that toggle between loads, loads the second stage's
+settings alone, holds load high while code_in moves, and resets again in operation. After each
+load it counts the instants at which any bit of the three registers moves, which must be exactly
+one, and runs the model at 20 MHz to compare its
 gain with the gain that the network's capacitance law gives at that code, within 0.1 dB and in
 the same direction as the last code measured. The model's parameters and that law are the model
-bench's at tt, kept in ``tests/cases/`` by ``make ctrl-cases``. It makes 43 checks. A register
+bench's at tt, kept in ``tests/cases/`` by ``make ctrl-cases``. It makes 102 checks. A register
 whose low bits take the falling edge fails four of them (``tests/faults/ctrl_split_edge.patch``).
 The reset test (``benches/ctrl/ctrl_reset_tb.sv``) leaves code_in and load unknown, asserts reset
 before the first edge, and counts unknown output bits at once, after three edges and after the
@@ -854,11 +877,11 @@ transistors' at codes 0 and 63 at every corner (``model_code_agreement``, worst 
 ``scripts/ctrl_flow.py`` runs the kit's stock OpenROAD flow at 100 MHz with a 5% derate on cells
 and nets, repairing and reporting the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 The core is 80.64 um x 79.38 um, the least that the power grid's 75.6 um stripe pitch allows, and
-holds 43 cells (728 um2, 11%). After routing the worst setup slack is 6.02 ns (slow) and 6.60 ns
-(fast), the worst hold slack 0.124 ns (slow) and 0.106 ns (fast), and detailed routing leaves no
+holds 88 cells (1428 um2, 22%). After routing the worst setup slack is 5.97 ns (slow) and 6.58 ns
+(fast), the worst hold slack 0.098 ns (slow) and 0.096 ns (fast), and detailed routing leaves no
 violation (``signoff run signoff/ctrl.toml``). The inputs' delays count from the clock's root, so
-three hold buffers sit on code_in. The tightest structural path is the code register's reset
-removal after ready rises, 0.26 ns at the fast corner.
+hold buffers sit on the code inputs, and the worst hold path starts at biquad_code_in at the fast
+corner.
 
 ``filter_ctrl`` runs the whole filter on transistors with ``ctrl`` in the loop. The RTL runs in
 Icarus through ngspice's d_cosim, its inputs come through adc_bridges from 100 ps edges, and each

@@ -84,10 +84,10 @@ figures that the design sets itself.
 | Model against transistors at 20 MHz, codes 0 and 63 (project's own) | at most 0.5 dB | 0.117 dB | ss_cold | |
 | Output settling after a code load by ctrl during the tone (project's own) | at most 0.5 us | 0.029 us | ss_hot | |
 | Passband gain after that load, code 33 (project's own) | 5.0 to 6.8 dB | 5.94 to 6.19 dB | ff_hot, ss_cold | |
-| ctrl: failed checks of the testbench around the model | 0 | 0 of 43 | | |
+| ctrl: failed checks of the testbench around the model | 0 | 0 of 102 | | |
 | ctrl: unknown output bits after reset | 0 | 0 | | |
-| ctrl: setup slack after routing, slow and fast library, 100 MHz, 5% derate | at least 0 ns | 6.02 ns | slow | |
-| ctrl: hold slack after routing, slow and fast library, 5% derate | at least 0 ns | 0.106 ns | fast | |
+| ctrl: setup slack after routing, slow and fast library, 100 MHz, 5% derate | at least 0 ns | 5.97 ns | slow | |
+| ctrl: hold slack after routing, slow and fast library, 5% derate | at least 0 ns | 0.096 ns | fast | |
 | ctrl: violations after detailed routing | 0 | 0 | | |
 | Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -53.4 dBc, missed (-63.4 at tt) | ss_hot | |
 | Model's HD3 against the transistors' transient at 2 MHz, 0.5 Vppd (project's own) | at most 3 dB | 0.90 dB | ss_cold | |
