@@ -880,8 +880,7 @@ The core is 80.64 um x 79.38 um, the least that the power grid's 75.6 um stripe 
 holds 88 cells (1428 um2, 22%). After routing the worst setup slack is 5.97 ns (slow) and 6.58 ns
 (fast), the worst hold slack 0.098 ns (slow) and 0.096 ns (fast), and detailed routing leaves no
 violation (``signoff run signoff/ctrl.toml``). The inputs' delays count from the clock's root, so
-hold buffers sit on the code inputs, and the worst hold path starts at biquad_code_in at the fast
-corner.
+the flow puts hold buffers on the code inputs.
 
 ``filter_ctrl`` runs the whole filter on transistors with ``ctrl`` in the loop. The RTL runs in
 Icarus through ngspice's d_cosim, its inputs come through adc_bridges from 100 ps edges, and each
