@@ -104,7 +104,7 @@ def read_points(text):
 
 def biquad_amplifier(count):
     """Bias, enable, CMFB and count biquad OTAs in parallel for model_bench.ota_twoport."""
-    lines = ["xbias vdd 0 vbn vbp bias", "xenable vdd 0 vdd vbn vbp biquad_vbn biquad_vbp vcmfb vcmfb biquad_enable",
+    lines = ["xbias vdd 0 vbn vbp bias", "xbiquad_bias vdd 0 vdd vbp biquad_vbn biquad_vbp enable_b vcmfb vcmfb biquad_bias",
              "xcmfb vdd 0 outp_drive outn_drive vocm biquad_vbn vcmfb cmfb"]
     lines += [f"xota{k} vdd 0 inp_pin inn_pin outp_pin outn_pin biquad_vbn biquad_vbp vcmfb biquad_ota"
               for k in range(count)]
@@ -121,7 +121,7 @@ def biquad_network(header, netlist, point, folder, code):
     """Half-circuit Y matrix of biquad_net over its input, x1, o1, x2 and output nodes."""
     lines = ["vsupply vdd 0 dc {vdd}", f".include {ROOT}/benches/lib/biquad_code.inc", f".param biquad_code={code}",
              "xnet " + " ".join(f"net_{pin}" for pins in NETWORK_NODES.values() for pin in pins)
-             + " vdd 0 " + " ".join(f"biquad_code{bit}" for bit in reversed(range(CODE_BITS))) + " biquad_net"]
+             + " vdd 0 " + " ".join(f"biquad_code{bit}" for bit in reversed(range(CODE_BITS))) + " 0 biquad_net"]
 
     # hold each pin at its level in the cascade and drive one pair at a time in antiphase
     for node, pins in NETWORK_NODES.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-CELLS = ["bias", "ota", "cmfb", "rcnet", "bblpf", "biquad_ota", "biquad_net", "biquad_enable", "biquad", "bblpf3"]
+CELLS = ["bias", "ota", "cmfb", "rcnet", "bblpf", "biquad_ota", "biquad_net", "biquad_bias", "biquad", "bblpf3"]
 
 
 def main():

@@ -8,14 +8,14 @@ xota vdd 0 vxn vxp vout1p vout1n vbn vbp vcmfb ota
 xcmfb vdd 0 vout1p vout1n vocm vbn vcmfb cmfb
 xnet vinp vinn vxp vxn vout1p vout1n vdd 0 code5 code4 code3 code2 code1 code0 rcnet
 
-xenable biquad_vdd 0 biquad_enable vbn vbp biquad_vbn biquad_vbp vcmfb1 vcmfb2 biquad_enable
+xbiquad_bias biquad_vdd 0 biquad_enable vbp biquad_vbn biquad_vbp enable_b vcmfb1 vcmfb2 biquad_bias
 xota1 biquad_vdd 0 x1n x1p ota1_outp ota1_outn biquad_vbn biquad_vbp vcmfb1 biquad_ota
 xcmfb1 biquad_vdd 0 o1p o1n vocm biquad_vbn cmfb1_vcmfb cmfb
 xota2a biquad_vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
 xota2b biquad_vdd 0 x2n x2p ota2_outp ota2_outn biquad_vbn biquad_vbp vcmfb2 biquad_ota
 xcmfb2 biquad_vdd 0 voutp voutn vocm biquad_vbn cmfb2_vcmfb cmfb
 xbiquad_net vout1p vout1n x1p x1n o1p o1n x2p x2n voutp voutn biquad_vdd 0 biquad_code5 biquad_code4 biquad_code3
-+ biquad_code2 biquad_code1 biquad_code0 biquad_net
++ biquad_code2 biquad_code1 biquad_code0 enable_b biquad_net
 
 * differential loop probes of both integrators
 vprobe1_p ota1_outp o1p dc 0 ac 0
