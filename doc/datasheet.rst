@@ -243,12 +243,13 @@ A second-order stage on a scaled copy of the OTA follows the first stage in the 
 ``bblpf3``. It is a fully differential Tow-Thomas biquad with f0 = 20 MHz, Q = 1 and unit gain,
 so the two stages together are a third-order Butterworth low-pass with its -3 dB point at 20 MHz
 and a passband gain of -2. You select the mode with biquad_enable. High, the second stage runs and
-you take the output from voutp and voutn. Low, its bias is cut, it draws only leakage, its outputs
-rest near vocm, and you take the first-order output from vout1p and vout1n. The second stage has
-a bank of its own on biquad_code5 to biquad_code0, one code for both integrators. Trim the first
-stage first, on its own output inside the cascade, and then the second stage's code for the
-cascade's -3 dB point. The first stage's trimmed code in the cascade is lower than alone, because
-the second stage's 7.5 kOhm input loads it (18.6 against 20.4 MHz at code 26 at tt).
+you take the output from voutp and voutn. Low, its bias legs stop, its input is cut, its outputs
+are held at vss, it draws only leakage, and you take the first-order output from vout1p and
+vout1n, where the first stage then behaves as it does alone (its corner within 0.2%). The second
+stage has a bank of its own on biquad_code5 to biquad_code0, one code for both integrators. Trim
+the first stage first, on its own output inside the cascade, and then the second stage's code for
+the cascade's -3 dB point. The first stage's trimmed code in the cascade is lower than alone,
+because the second stage's 7.5 kOhm input loads it (18.6 against 20.4 MHz at code 26 at tt).
 
 Unless stated otherwise, the figures below come from ``signoff run signoff/cascade.toml`` at the
 trimmed codes, on the first stage's extracted OTA with the second stage's schematics. The points
@@ -264,47 +265,55 @@ crossing).
      - Corner
    * - -3 dB corner at the trimmed codes
      - 19.4 to 20.6 MHz
-     - 19.96 to 20.04 MHz
-     - tt, ss_hot
+     - 19.97 to 20.04 MHz
+     - ss_cold
    * - Passband gain at 2 MHz
      - 5.52 to 6.52 dB at tt
      - 6.02 dB
      - tt
    * - Peaking above the passband gain
      - at most 0.5 dB
-     - 0.23 dB
+     - 0.25 dB
      - ss_cold
    * - Attenuation at 60 MHz
      - at least 25 dB
-     - 31.5 dB
+     - 31.6 dB
      - ff_hot
    * - Second stage's Q
      - 0.9 to 1.1
-     - 0.969 to 1.020
+     - 0.974 to 1.029
      - ff_hot, ss_cold
    * - Phase margin of the second stage's integrator loops
      - at least 60 deg
-     - 97.4 deg
+     - 97.8 deg
      - slow crossing
    * - Phase margin of the second stage's common-mode loops
      - at least 60 deg
-     - 71.8 deg
+     - 69.5 deg
      - slow crossing
    * - Second stage's output common mode under a 0.5 Vppd, 2 MHz tone
      - at most 30 mV from vocm
-     - 19.8 mV
+     - 19.9 mV
      - slow crossing
    * - Start-up after 1 us and 20 us supply ramps
      - at most 2 us
-     - 0.42 us
-     - ss_cold, 1 us ramp
+     - 0.04 us
+     - ss_hot, 1 us ramp
+   * - Output within 1% of the tone after the second stage turns on
+     - at most 2 us
+     - 0.05 us
+     - ss_hot
+   * - First stage's output within 1% of its tone after the second stage turns on or off
+     - at most 0.5 us
+     - 0.018 us
+     - ss_hot
    * - Input-referred noise at 1 MHz, resistors and source included (``cascade_noise``, .noise)
      - at most 40 nV/rtHz at tt
-     - 35.5 nV/rtHz
+     - 35.6 nV/rtHz
      - tt
    * - Cascade model against transistors, gain at 60 MHz
      - at most 0.5 dB
-     - 0.089 dB
+     - 0.091 dB
      - ss_cold
 
 .. list-table:: Supply current (``cascade_supply``)
@@ -314,22 +323,23 @@ crossing).
      - tt
      - Range over the five points
    * - Third-order, both stages on
-     - 5.30 mA
-     - 3.84 mA (ss_cold) to 6.94 mA (ff_hot)
+     - 5.52 mA
+     - 3.99 mA (ss_cold) to 7.26 mA (ff_hot)
    * - First-order, second stage off
      - 2.22 mA
-     - 1.62 mA (ss_cold) to 2.91 mA (ff_hot)
+     - 1.62 mA (ss_cold) to 2.90 mA (ff_hot)
    * - Second stage alone, on
-     - 3.08 mA
-     - 2.22 mA (ss_cold) to 4.05 mA (ff_hot)
+     - 3.30 mA
+     - 2.37 mA (ss_cold) to 4.37 mA (ff_hot)
    * - Second stage alone, off
      - 0.2 uA
-     - 0.01 uA (ss_cold) to 5.9 uA (ff_hot)
+     - 0.01 uA (ss_cold) to 6.3 uA (ff_hot)
 
-The second stage's codes that the trim picks run from 5 (fast devices, high passives, 85 C,
-1.14 V) to 57 (slow crossing), and one code step moves the cascade's corner by at most 0.61%. Off,
-the second stage's outputs sit at 0.70 to 0.81 V. The same rows hold at five crossings of the
-range (``make crossings``), where Q is 0.976 to 1.009 and the corner 19.95 to 20.03 MHz.
+The second stage's codes that the trim picks run from 6 (fast devices, high passives, 85 C,
+1.14 V) to 58 (slow crossing), and one code step moves the cascade's corner by at most 0.62%.
+When the second stage turns on or off, the first stage's output common mode peaks 30 to 72 mV from
+vocm for less than 0.5 us (``cascade_enable``), while its differential output stays within 1% of
+its tone. The same rows hold at ten crossings of the range (``make crossings``).
 
 Control logic
 -------------

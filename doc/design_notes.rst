@@ -991,9 +991,8 @@ quarter of the drain unit, which keeps most of the Cgd cancellation for 10% more
 half-width ones.
 
 **Crossover short of 15 f0.** With ideal R and C the chosen sizes reach 15.8 to 19.6 f0 at every
-point. As built, the output integrator's loop crosses at 237 to 296 MHz, 11.8 to 14.8 f0, at the
-trimmed codes (``signoff run signoff/cascade.toml``; 239 to 299 MHz at the crossings of ``make
-crossings``). Three things take it: the loads need 30 slices a half instead of 24 at m = 2 to hold
+point. As built, the output integrator's loop crosses at 236 to 299 MHz, 11.8 to 14.9 f0, at the
+trimmed codes (``signoff run signoff/cascade.toml``). Three things take it: the loads need 30 slices a half instead of 24 at m = 2 to hold
 the output common mode (below), the bank's switches hang on the virtual grounds, and the schematic
 carries wire loads. The loads' drain units and the pair then set most of the output
 capacitance, not the 1 pF load, so more current buys little: a third instance of the OTA in
@@ -1008,7 +1007,7 @@ at the same gate voltage (W_eq/L_eq of 11.1 against 14.3), so with 24 slices the
 of the tail and the output common mode sat 45 mV below vocm at tt. 30 slices a half put it at
 +5 mV at tt and within 21 mV at every point. With Rin = Rfb = 8 kOhm the cascade gave 5.47 dB at
 2 MHz at tt: the OTAs' finite gain cost the biquad 0.36 dB, and the biquad's 8 kOhm input cost the
-first stage 0.26 dB. Rin = 7.5 kOhm gives 6.02 dB.
+first stage 0.26 dB. Rin = 7.5 kOhm, the input switch's 75 Ohm included, gives 6.02 dB.
 
 **Banks.** Each integrating capacitor is 70 fixed units and six binary branches of 1 to 32 units,
 each unit 2.25 um x 2.25 um (7.9 fF), one code for all four banks. A PMOS switch of 2 um a unit
@@ -1036,41 +1035,65 @@ codes are:
      - 15
    * - ss_hot
      - 12
-     - 9
+     - 10
    * - ff_hot
      - 21
-     - 45
+     - 46
    * - slow devices, low passives, -40 C, 1.32 V
      - 43
-     - 57
+     - 58
    * - fast devices, high passives, 85 C, 1.14 V (``make crossings``)
      - 4
-     - 5
+     - 6
    * - fast devices, low passives, -40 C, 1.32 V (``make crossings``)
      - 35
      - 55
 
-The biquad's codes span 5 to 57 over these points, so each end keeps five or six codes, about 3%
-of f0. ctrl resets the biquad's code to 29, its tt trim.
+The biquad's codes span 6 to 58 over these and the crossings' other points, so each end keeps five
+or six codes, about 7% of the capacitance (review item T4). ctrl resets the biquad's code to 29, its tt trim.
 
-**Enable.** ``biquad_enable`` passes vbn and vbp to the stage through transmission gates while its
-enable input is high. Low, it holds the stage's vbn at vss and vbp at vdd and pulls both CMFBs'
-vcmfb to vdd, so the tails, the loads and the CMFBs carry no current. The outputs then follow the
-first stage's outputs through the network, at 0.70 to 0.81 V over the corners. The stage draws
-3.08 mA at tt when on and 0.2 uA when off (5.9 uA at ff_hot, the PMOS loads' leakage), and the
-whole filter 5.30 mA in the third-order mode and 2.22 mA in the first-order mode.
+**Enable.** ``biquad_bias`` gives the stage bias lines of its own. A copy of vbp (12 slices of
+the load contract) feeds the stage's own vbn diode, and a cascoded sink copies that into the
+stage's own vbp diode, as in the bias, for 225 uA in all. While biquad_enable is low, switches in
+the copies' drains stop both legs, holds pull the stage's vbn to vss and its vbp and both vcmfb
+lines to vdd, so the tails, the loads and the CMFBs carry no current, and in the network a 64 um
+PMOS switch at each virtual ground cuts the stage's input while an NMOS holds each output at vss.
+The first version switched the first stage's own vbn and vbp through transmission gates and left
+the input resistors on the first stage's outputs. Turning it on then pulled the first stage's vbn
+from 0.385 to 0.301 V at ss_cold, and in the top with the stage off the first stage's corner sat
+8% below its own (review items T1 and T2). With its own legs and the input cut, the first stage's
+corner in the top with the stage off lies within 0.2% of the first stage alone, and its gain
+within 0.0001 dB (``first_order``). The stage draws 3.30 mA at tt when on and 0.2 uA when off
+(6.3 uA at ff_hot, the PMOS loads' leakage), and the whole filter 5.52 mA in the third-order mode
+and 2.22 mA in the first-order mode.
+
+``cascade_enable`` turns the stage on, and in a second run off, 3 us into a 2 MHz, 0.5 Vppd tone.
+The cascade's output is within 1% of its fitted tone 33 to 50 ns after turn-on. The first stage's
+output is within 1% of its own tone 12 to 18 ns after either edge, and its common mode within
+12.3 mV of vocm from 0.5 us after the edge. Inside that half microsecond the first stage's common
+mode peaks at 29.6 to 71.6 mV from vocm (ff_hot, at turn-off), from the input switches' gate
+charge, which the first stage's common-mode loop removes. That peak is printed and not judged.
 
 **Results.** Every row of ``signoff run signoff/cascade.toml`` holds at the four corners and at
 slow devices, low passives, -40 C and 1.32 V, on the first stage's extracted OTA with the
-biquad's schematics, and at the five points of ``characterization/crossings_cascade.toml``. At
-the trimmed codes the cascade's corner lies at 19.96 to 20.04 MHz, its peaking is at most 0.23 dB
-(ss_cold), its attenuation at 60 MHz at least 31.5 dB (ff_hot) and its gain at 2 MHz 6.02 dB at
-tt. Q is 0.969 (ff_hot) to 1.020 (ss_cold), 0.976 to 1.009 at the crossings. The integrator loops
-keep at least 97.4 degrees and the common-mode loops at least 69.7 degrees (at the fast, cold,
-low-passive crossing). Under the 0.5 Vppd tone the biquad's output common mode stays within
-19.8 mV of vocm, and the whole cascade settles within 0.47 us of either supply ramp. The
-input-referred noise at 1 MHz with the resistors is 35.5 nV/rtHz at tt, of which the first
-stage's resistors give most.
+biquad's schematics, and at the ten points of ``characterization/crossings_cascade.toml`` and
+``crossings_cascade_hot.toml`` (``make crossings``). At the trimmed codes the cascade's corner
+lies at 19.97 to 20.04 MHz, its peaking is at most 0.25 dB (ss_cold), its attenuation at 60 MHz
+at least 31.6 dB (ff_hot) and its gain at 2 MHz 6.02 dB at tt. Q is 0.974 (ff_hot) to 1.029
+(ss_cold), and 0.986 to 1.044 at the default codes. The integrator loops keep at least 97.8
+degrees and the common-mode loops at least 69.5 degrees (both at the slow crossing). Under the
+0.5 Vppd tone the biquad's output common mode stays within 19.9 mV of vocm, and the whole cascade
+settles within 0.04 us of either supply ramp. The input-referred noise at 1 MHz with the
+resistors is 35.6 nV/rtHz at tt, of which the first stage's resistors give most.
+
+At the ten crossings (slow and cold at 1.14 V with low passives, fast and hot at 1.14 V with high
+passives, fast and cold at 1.32 V with low passives, sf cold and fs hot, and five process points
+at 1.14 V and 85 C with low or typical passives) Q is 0.968 to 1.017, the integrator loops keep at
+least 98.4 degrees and the common-mode loops at least 68.1 degrees (fast, cold, low passives,
+1.32 V), the corner lies at 19.97 to 20.05 MHz, the attenuation at 60 MHz is at least 31.6 dB,
+the common mode under the tone stays within 15.2 mV, the first-order mode in the top lies within
+0.20% of the first stage alone, and the model within 0.085 dB of the transistors. The output
+integrator's loop crosses at 241 to 300 MHz there.
 
 Design failures
 ---------------

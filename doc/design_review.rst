@@ -19,7 +19,9 @@ the model's distortion. Y1 and Y3 are entered with the second stage, at the end.
 column names the bench, test or run that covers each row. An independent reading of the bank as
 built ran every code at 15 points of the range that no configuration holds, code steps during a
 tone, the open branches' operating point, the switches with the virtual ground at 0.8 V and the
-trim over mismatch samples, and added U1.
+trim over mismatch samples, and added U1. An independent reading of the second stage as first
+built, with its study, cells and benches, ran the trim at 13 points of the range and codes 0 and
+63 at three, and added T1 to T4, after which the stage was changed.
 
 .. list-table::
    :header-rows: 1
@@ -394,3 +396,47 @@ trim over mismatch samples, and added U1.
        third-order mode and 2.22 mA in the first-order mode at tt.
      - ``supply_current`` in ``signoff/bblpf.toml``; ``cascade_supply_current``,
        ``cascade_first_order_current`` and ``cascade_disabled_current`` in ``signoff/cascade.toml``
+   * - T1
+     - In the top with the second stage off, the first stage's corner at code 26 and tt was
+       18.74 MHz against 20.42 MHz alone, 8% low, because the stage's input resistors still loaded
+       it into the off stage's capacitors. The first-order rows and the trim are judged on the first
+       stage alone, so a code trimmed there missed the 3% band in the product.
+     - high
+     - A PMOS switch of 64 um at each of the stage's virtual grounds cuts its input when off, and
+       an NMOS holds each output at vss. In the top with the stage off the first stage's corner
+       now lies within 0.2% of its own, and its gain within 0.0001 dB.
+     - ``first_order_corner_shift`` and ``first_order_gain_shift`` in ``signoff/cascade.toml``
+       (``first_order``, the top and the first stage alone in one deck), at every point and at the
+       crossings
+   * - T2
+     - The stage's bias lines were the first stage's own, switched through transmission gates.
+       Turning the stage on shared about 9 pF of tail gates with vbn: at ss_cold vbn fell from
+       0.385 to 0.301 V, the first stage's differential output fell from 0.25 to 0.038 V peak for
+       about 20 ns, its output common mode swung from 0.670 to 0.928 V, and the stage's own output
+       common mode took 530 ns to settle.
+     - medium
+     - The stage has bias legs of its own (a vbn diode fed by a copy of vbp, a cascoded sink into
+       its own vbp diode, 225 uA), whose switches sit in the copies' drains, so the first stage's
+       bias lines see no switched charge. The first stage's output now settles within 1% of its
+       tone 18 ns or less after either edge, and the cascade's output within 50 ns of turn-on.
+     - ``cascade_enable`` (rows ``cascade_wake``, ``cascade_toggle_first_stage`` and
+       ``cascade_toggle_common_mode``) at every point of ``signoff/cascade.toml`` and at the
+       crossings
+   * - T3
+     - At fast devices, 1.14 V, 85 C and typical passives, with 0.46 Vppd at the output, the output
+       CMFB's input device had 0.189 V of V_DS against 0.210 V of V_DSsat, and the output load's
+       drain unit 13 mV of margin. The common mode under the tone was judged only at the five
+       points of the configuration.
+     - low
+     - The common mode under the tone and every other row of the cascade run at five points at
+       1.14 V and 85 C, typical passives among them.
+     - ``characterization/crossings_cascade_hot.toml`` (``make crossings``)
+   * - T4
+     - At fast devices, high passives, 85 C the cascade trims the first stage to code 4 and the
+       second to 5 at 1.14 V (5 and 6 at 1.32 V), and the second stage's f0 at code 0 there is only
+       10% above 20 MHz.
+     - low
+     - Kept as it is: the ends keep about 7% of capacitance at both extremes of the range, and the
+       trim lands inside 3% at every crossing. The point is a row of the crossings.
+     - ``cascade_trim`` at fast devices, high passives, 85 C, 1.14 V in
+       ``characterization/crossings_cascade.toml``

@@ -32,7 +32,7 @@ stage off, so the IP runs as a first-order or a third-order filter. A small sync
 
  voutp/voutn of the first stage (vout1p, vout1n in bblpf3) ----> biquad ----> voutp, voutn
  biquad: lossy integrator (OTA 1, Rq || C1) -> integrator (OTA 2 x2, C2) -> Rfb, crossed, back to OTA 1
- biquad_code5..0 ----> both integrators' banks;  biquad_enable ----> bias gates and CMFB pull-ups
+ biquad_code5..0 ----> both integrators' banks;  biquad_enable ----> its own bias legs, input switches, output holds
 ```
 
 ## Results
@@ -131,31 +131,35 @@ the cascade's -3 dB point, and runs the loops at those codes.
 
 | Row (project's own) | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Second stage's Q at the trimmed codes | 0.9 to 1.1 | 0.969 to 1.020 | ff_hot, ss_cold |
-| Second stage's Q at the default codes | 0.9 to 1.1 | 0.979 to 1.036 | tt, slow crossing |
-| Least phase margin of the two integrator loops | at least 60 deg | 97.4 deg | slow crossing |
-| Least phase margin of the two common-mode loops | at least 60 deg | 71.8 deg | slow crossing |
+| Second stage's Q at the trimmed codes | 0.9 to 1.1 | 0.974 to 1.029 | ff_hot, ss_cold |
+| Second stage's Q at the default codes | 0.9 to 1.1 | 0.986 to 1.044 | tt, slow crossing |
+| Least phase margin of the two integrator loops | at least 60 deg | 97.8 deg | slow crossing |
+| Least phase margin of the two common-mode loops | at least 60 deg | 69.5 deg | slow crossing |
 | Cascade's passband gain at 2 MHz, tt | 5.52 to 6.52 dB | 6.02 dB | tt |
-| Cascade's peaking | at most 0.5 dB | 0.23 dB | ss_cold |
-| Cascade's -3 dB corner at the trimmed codes | 19.4 to 20.6 MHz | 19.96 to 20.04 MHz | tt, ss_hot |
-| Cascade's attenuation at 60 MHz | at least 25 dB | 31.5 dB | ff_hot |
-| Largest corner step from the second stage's trimmed code | at most 3% | 0.61% | ss_cold |
-| Second stage's output common mode under the 0.5 Vppd tone | at most 30 mV | 19.8 mV | slow crossing |
-| Start-up of the cascade after 1 us and 20 us ramps | at most 2 us | 0.42 us | ss_cold, 1 us ramp |
-| Supply current, third-order mode, tt | at most 6 mA | 5.30 mA | tt |
+| Cascade's peaking | at most 0.5 dB | 0.25 dB | ss_cold |
+| Cascade's -3 dB corner at the trimmed codes | 19.4 to 20.6 MHz | 19.97 to 20.04 MHz | ss_cold |
+| Cascade's attenuation at 60 MHz | at least 25 dB | 31.6 dB | ff_hot |
+| Largest corner step from the second stage's trimmed code | at most 3% | 0.62% | ss_cold |
+| Second stage's output common mode under the 0.5 Vppd tone | at most 30 mV | 19.9 mV | slow crossing |
+| Start-up of the cascade after 1 us and 20 us ramps | at most 2 us | 0.04 us | ss_hot, 1 us ramp |
+| Cascade's output settled after the second stage turns on | at most 2 us | 0.05 us | ss_hot |
+| First stage's output settled after the second stage turns on or off | at most 0.5 us | 0.018 us | ss_hot |
+| First stage's common mode from 0.5 us after that | at most 30 mV | 12.3 mV | ff_hot |
+| First-order mode in the top against the first stage alone, corner | at most 1% | 0.19% | slow crossing |
+| First-order mode in the top against the first stage alone, gain | at most 0.05 dB | 0.0001 dB | |
+| Supply current, third-order mode, tt | at most 6 mA | 5.52 mA | tt |
 | Supply current, first-order mode with the second stage off, tt | at most 2.5 mA | 2.22 mA | tt |
-| Second stage's current when off | at most 20 uA | 5.9 uA | ff_hot |
-| Second stage's output level when off | 0.6 to 1.0 V | 0.70 to 0.81 V | ff_hot, slow crossing |
-| Cascade's input noise at 1 MHz, resistors included | at most 40 nV/rtHz | 35.5 nV/rtHz | tt |
-| Cascade model against transistors at 60 MHz | at most 0.5 dB | 0.089 dB | ss_cold |
+| Second stage's current when off | at most 20 uA | 6.3 uA | ff_hot |
+| Second stage's outputs when off | within 50 mV of vss | 0.2 mV | ff_hot |
+| Cascade's input noise at 1 MHz, resistors included | at most 40 nV/rtHz | 35.6 nV/rtHz | tt |
+| Cascade model against transistors at 60 MHz | at most 0.5 dB | 0.091 dB | ss_cold |
 
-The same rows hold at five crossings outside CI (`make crossings`, which runs
-`characterization/crossings_cascade.toml`): Q 0.976 to 1.009, integrator loops at least 98.0
-degrees and common-mode loops at least 69.7 degrees, corner 19.95 to 20.03 MHz. The second
-stage's trimmed code runs from 5 (fast devices, high passives, 85 C, 1.14 V) to 57 (slow devices,
-low passives, -40 C, 1.32 V). The output integrator's loop crosses at 11.8 to 14.8 times f0, short
-of the 15 times that its sizing aimed at; `doc/design_notes.rst` gives the reasons and the
-topology study (`make biquad-study`).
+The same rows hold at ten crossings outside CI (`make crossings`, which runs
+`characterization/crossings_cascade.toml` and `crossings_cascade_hot.toml`); `doc/design_notes.rst`
+gives their figures. The second stage's trimmed code runs from 6 (fast devices, high passives,
+85 C, 1.14 V) to 58 (slow devices, low passives, -40 C, 1.32 V). The output integrator's loop
+crosses at 11.8 to 14.9 times f0, short of the 15 times that its sizing aimed at;
+`doc/design_notes.rst` gives the reasons and the topology study (`make biquad-study`).
 
 The cascade model (`cascade_model`, `scripts/cascade_model.py` and `model/biquad.sv`) drives the
 second stage's model, built from its OTAs' two-ports and its network at the cascade's operating
@@ -205,7 +209,7 @@ The third-order top `bblpf3` has the same pins, with these changes and additions
 | vout1p, vout1n | output | first stage's output, gain -2; the output of the first-order mode, where the 1 pF load goes |
 | voutp, voutn | output | second stage's output, gain -2 in the passband, third-order Butterworth response at 20 MHz, 0.5 Vppd, 1 pF load |
 | biquad_code5 to biquad_code0 | input | second stage's bank code, both integrators; a high bit adds 2^bit units of 7.9 fF to each integrating capacitor, so a higher code lowers f0; two inverter gates a pin; the benches set 29 |
-| biquad_enable | input | high turns the second stage on; low cuts its bias, and it draws leakage only |
+| biquad_enable | input | high turns the second stage on; low cuts its bias and its input, holds its outputs at vss, and it draws leakage only |
 
 The control logic `ctrl` sits beside the filter on the same supply and is clocked by the SoC's
 reference clock.
@@ -228,7 +232,7 @@ Every bit of code, biquad_code and biquad_enable changes on the load's edge.
 The cells are in `cells/`, one block a file: `bias.spice`, `ota.spice`, `cmfb.spice`,
 `rcnet.spice`, and the top level `bblpf.spice`, which only joins them. The second stage's blocks
 are `biquad_ota.spice`, `biquad_net.spice` (written by `cells/biquad_net.py`, `make biquad-net`)
-and `biquad_enable.spice`, with two instances of `cmfb.spice`; `biquad.spice` joins them and
+and `biquad_bias.spice`, with two instances of `cmfb.spice`; `biquad.spice` joins them and
 `bblpf3.spice` joins both stages. The OTA core's layout is
 drawn by `layout/ota.py`, the control logic is `rtl/ctrl.sv` with its flow setup in `flow/ctrl/`
 and its testbenches in `benches/ctrl/`, the real-number model is `model/bblpf.sv`, and
