@@ -65,18 +65,10 @@ let first_f3db_mhz = first_hz/1e6
 echo "first_f3db_mhz = $&first_f3db_mhz"
 
 * find the second-order stage's f0 and Q from its own transfer
-* f0 is where its phase has turned by 90 degrees, and Q is its gain there over its DC gain.
 let stage = (v(voutp) - v(voutn))/(v(vout1p) - v(vout1n))
-let stage_mag = mag(stage)
-let stage_phase = cph(stage)*180/pi
-let stage_turn = stage_phase[0] - stage_phase
-meas ac f0_hz when stage_turn=90 rise=1
-meas ac stage_f0 find stage_mag at=f0_hz
-let q = stage_f0/stage_mag[0]
-let f0_mhz = f0_hz/1e6
-let stage_gain_db = 20*log10(stage_mag[0])
-echo "biquad_f0_mhz = $&f0_mhz"
-echo "biquad_q = $&q"
+.include lib/stage_q.ctl
+echo "biquad_f0_mhz = $&stage_f0_mhz"
+echo "biquad_q = $&stage_q"
 echo "biquad_gain_db = $&stage_gain_db"
 .endc
 .end

@@ -86,9 +86,14 @@ let first_cm_peak_off_mv = cm_peak_off*1e3
 echo "first_cm_peak_off_mv = $&first_cm_peak_off_mv"
 
 * print the worse of the two events for the first stage
-let first_settle_us = max($first_on, $first_off)
-let first_cm_mv = max($cm_on, first_cm_off_mv)
-echo "first_settle_us = $&first_settle_us"
-echo "first_cm_mv = $&first_cm_mv"
+set cm_off = "$&first_cm_off_mv"
+set worst_values = "$first_on $first_off"
+set worst_sign = 1
+.include lib/worst.ctl
+echo "first_settle_us = $&worst_value"
+set worst_values = "$cm_on $cm_off"
+set worst_sign = 1
+.include lib/worst.ctl
+echo "first_cm_mv = $&worst_value"
 .endc
 .end

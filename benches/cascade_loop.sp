@@ -128,9 +128,13 @@ echo "cm2_pm_deg = $&pm_value"
 set cm2 = "$&pm_value"
 
 * print the least margin of each kind
-let pm_least = min($pm1, $pm2)
-let cm_least = min($cm1, $cm2)
-echo "pm_deg = $&pm_least"
-echo "cm_pm_deg = $&cm_least"
+set worst_values = "$pm1 $pm2"
+set worst_sign = -1
+.include lib/worst.ctl
+echo "pm_deg = $&worst_value"
+set worst_values = "$cm1 $cm2"
+set worst_sign = -1
+.include lib/worst.ctl
+echo "cm_pm_deg = $&worst_value"
 .endc
 .end

@@ -53,7 +53,9 @@ let settle_signal = (v(vout1p) + v(vout1n))/2
 .include lib/settle.ctl
 let cm1_settle_us = settle_us
 echo "cm1_settle_us = $&cm1_settle_us"
-let settle_worst = max(biquad_settle_us, max(cm_settle_us, max(cm_inner_settle_us, cm1_settle_us)))
-echo "settle_us = $&settle_worst"
+set worst_values = "$&biquad_settle_us $&cm_settle_us $&cm_inner_settle_us $&cm1_settle_us"
+set worst_sign = 1
+.include lib/worst.ctl
+echo "settle_us = $&worst_value"
 .endc
 .end
