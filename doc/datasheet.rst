@@ -251,6 +251,26 @@ the first stage first, on its own output inside the cascade, and then the second
 the cascade's -3 dB point. The first stage's trimmed code in the cascade is lower than alone,
 because the second stage's 7.5 kOhm input loads it (18.6 against 20.4 MHz at code 26 at tt).
 
+.. list-table:: Pins of ``bblpf3`` beyond those of the first-order filter
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vout1p, vout1n
+     - output
+     - first stage's output, the output of the first-order mode, where the 1 pF load goes then
+   * - voutp, voutn
+     - output
+     - second stage's output, the output of the third-order mode, 1 pF load
+   * - biquad_code5 to biquad_code0
+     - input
+     - second stage's bank code; a high bit adds 2^bit units of 7.9 fF to each integrating
+       capacitor, so a higher code lowers f0
+   * - biquad_enable
+     - input
+     - high turns the second stage on
+
 Unless stated otherwise, the figures below come from ``signoff run signoff/cascade.toml`` at the
 trimmed codes, on the first stage's extracted OTA with the second stage's schematics. The points
 are tt, ss_cold, ss_hot, ff_hot and slow devices with low passives at -40 C and 1.32 V (the slow
