@@ -276,7 +276,7 @@ make signoff
 
 `bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 790 s
 on an 8-core machine (325 tests passed), and every configuration gave `SIGNOFF PASS`. `make
-crossings`, outside CI, took 190 s there.
+crossings`, outside CI, took 657 s there (five configurations, two of them the third-order filter's).
 
 `make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
 into `build/flow/ctrl/` (about a minute on one core).
