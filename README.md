@@ -274,8 +274,9 @@ make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 790 s
-on an 8-core machine (325 tests passed), and every configuration gave `SIGNOFF PASS`. `make
+`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 1226 s
+(20 min 26 s) on an 8-core machine (380 tests passed), and every configuration gave `SIGNOFF PASS`.
+It runs the first stage's configuration, whose planted faults take longest, beside the others. `make
 crossings`, outside CI, took 657 s there (five configurations, two of them the third-order filter's).
 
 `make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
