@@ -191,20 +191,27 @@ class Filter:
 
 # Entry
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/bank_trim"))
+def corner_setup(default_folder):
+    """Run folder, header, netlist, temperature and name of signoff's corner, from its environment."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or not Path(header).exists() or not Path(netlist).exists():
-        print("bank trim: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        return 1
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
-        print("bank trim: SIGNOFF_TEMP must give the corner's temperature")
-        return 1
+        raise BenchError("SIGNOFF_TEMP must give the corner's temperature") from None
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT_INIT, folder / ".spiceinit")
-    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    return folder, header, netlist, temperature, os.environ.get("SIGNOFF_CORNER", "this corner")
+
+
+def main():
+    try:
+        folder, header, netlist, temperature, corner = corner_setup(ROOT / "build/bank_trim")
+    except BenchError as error:
+        print(f"bank trim: {error}")
+        return 1
     print(f"bank trim: searching codes {FIRST_CODE} to {LAST_CODE} for {TARGET_MHZ:g} MHz at {corner}", flush=True)
 
     bench = Filter(header, netlist, folder, temperature)

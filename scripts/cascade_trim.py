@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Trim of the third-order filter's two banks"""
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bank_trim import TARGET_MHZ, TrimError, read_figure, read_temperature, step_pct, trim_search  # noqa: E402
-from model_bench import KIT_INIT, BenchError, run_deck  # noqa: E402
+from bank_trim import (TARGET_MHZ, TrimError, corner_setup, read_figure, read_temperature,  # noqa: E402
+                       step_pct, trim_search)
+from model_bench import BenchError, run_deck  # noqa: E402
 
 BIQUAD_DEFAULT_CODE = 29
 CODE_BITS = 6
@@ -112,19 +111,11 @@ class Cascade:
 # Entry
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/cascade_trim"))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist or not Path(header).exists() or not Path(netlist).exists():
-        print("cascade trim: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        return 1
     try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        print("cascade trim: SIGNOFF_TEMP must give the corner's temperature")
+        folder, header, netlist, temperature, corner = corner_setup(ROOT / "build/cascade_trim")
+    except BenchError as error:
+        print(f"cascade trim: {error}")
         return 1
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT_INIT, folder / ".spiceinit")
-    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     print(f"cascade trim: trimming both stages for {TARGET_MHZ:g} MHz at {corner}", flush=True)
 
     bench = Cascade(header, netlist, folder, temperature)

@@ -1,6 +1,7 @@
 """Known-answer tests of the cascade's measurement code and trim decks"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -114,3 +115,14 @@ def test_cascade_deck_refuses_a_bench_without_the_code_include(tmp_path, monkeyp
     monkeypatch.setattr(cascade_trim, "ROOT", tmp_path)
     with pytest.raises(BenchError):
         cascade_trim.cascade_deck("plain", tmp_path / "h", tmp_path / "n", 21, 29)
+
+
+def test_trim_without_its_files_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(spice.ROOT / "scripts/cascade_trim.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27",
+                               "SIGNOFF_HEADER": str(tmp_path / "none.spice"),
+                               "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+    print(done.stdout)
+    assert done.returncode != 0
+    assert "must name the corner's files" in done.stdout
+    assert "trim_code" not in done.stdout
