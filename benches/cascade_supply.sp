@@ -25,7 +25,6 @@ let idd_third_ma = -total_on*1e3
 let biquad_ma = biquad_on_avg*1e3
 echo "idd_third_ma = $&idd_third_ma"
 echo "biquad_ma = $&biquad_ma"
-set third = "$&idd_third_ma"
 
 * run again with the stage off
 alterparam biquad_on=0
@@ -33,14 +32,17 @@ reset
 run
 meas tran total_off avg i(vsupply) from=7u to=8u
 meas tran biquad_off_avg avg i(vbiquad_supply) from=7u to=8u
-meas tran out_low min v(voutp) from=7u to=8u
-meas tran out_high max v(voutp) from=7u to=8u
+meas tran positive_high max v(voutp) from=7u to=8u
+meas tran negative_high max v(voutn) from=7u to=8u
 let idd_first_ma = -total_off*1e3
 let biquad_off_ua = biquad_off_avg*1e6
 echo "idd_first_ma = $&idd_first_ma"
 echo "biquad_off_ua = $&biquad_off_ua"
-echo "off_output_v = $&out_low"
-let off_drift_mv = (out_high - out_low)*1e3
-echo "off_output_drift_mv = $&off_drift_mv"
+
+* print the higher of the two held outputs
+set worst_values = "$&positive_high $&negative_high"
+set worst_sign = 1
+.include lib/worst.ctl
+echo "off_output_v = $&worst_value"
 .endc
 .end

@@ -11,7 +11,7 @@ xinv_p enable_b enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as xinv_n
 * changes when the leg stops.
 xfeed_src feed_mid vbp vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12 ; 12 slices of the vbp contract, 100 uA
 xfeed_drn feed vbp feed_mid vdd sg13_lv_pmos w=360u l=0.3u ng=72 ; m=6 drain unit, as the vbp diode's
-xfeed_switch biquad_vbn enable_b feed vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; on while enabled, 40 mV at 100 uA
+xfeed_switch biquad_vbn enable_b feed vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; on while enabled, about 50 mV at 100 uA at tt
 xvbn_diode biquad_vbn biquad_vbn vss vss sg13_lv_nmos w=40u l=1u ng=4 ; the vbn contract, 4 units at 100 uA
 xvbn_hold biquad_vbn enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tails off while disabled
 
