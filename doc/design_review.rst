@@ -21,7 +21,10 @@ built ran every code at 15 points of the range that no configuration holds, code
 tone, the open branches' operating point, the switches with the virtual ground at 0.8 V and the
 trim over mismatch samples, and added U1. An independent reading of the second stage as first
 built, with its study, cells and benches, ran the trim at 13 points of the range and codes 0 and
-63 at three, and added T1 to T4, after which the stage was changed.
+63 at three, and added T1 to T4, after which the stage was changed. The review of the trimmed
+filter with its logic also found P1 to P10 (the corner's drift over temperature, the loop margin
+at low codes, the model's distortion over frequency, CI time and the documents). Their parts are
+not built yet, so they are entered when they are.
 
 .. list-table::
    :header-rows: 1
