@@ -274,8 +274,8 @@ make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 1226 s
-(20 min 26 s) on an 8-core machine (380 tests passed), and every configuration gave `SIGNOFF PASS`.
+`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 1247 s
+(20 min 47 s) on an 8-core machine (381 tests passed), and every configuration gave `SIGNOFF PASS`.
 It runs the first stage's configuration, whose planted faults take longest, beside the others. `make
 crossings`, outside CI, took 657 s there (five configurations, two of them the third-order filter's).
 
