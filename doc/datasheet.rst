@@ -127,11 +127,11 @@ Performance
      - 5.03 nV/rtHz
      - ss_hot
      - extracted OTA, ``ota_noise``
-   * - Input offset sigma, 30 seeds at tt
+   * - Input offset sigma at the OTA input, 30 seeds at tt
      - at most 4 mV
-     - 2.25 mV
+     - 2.42 mV (2.25 mV on the merged extraction)
      - tt
-     - extracted OTA, ``offset``
+     - schematic, ``offset`` with ``--schematic --samples 30``; merged extraction, ``offset``
    * - Common-mode loop phase margin
      - at least 60 deg
      - 76.7 deg
@@ -164,9 +164,17 @@ Performance
      - model and extracted OTA, ``model``
 
 The stretch row of 38 dB of loaded gain is missed (33.98 dB at ff_hot). The stretch row of HD3 is
-missed at ss_hot only, where the transistors' own transient gives -53.9 dBc. The input offset comes
-from the extracted OTA, in which the merged fingers of each device share one mismatch draw, as
-the schematic's single instances do.
+missed at ss_hot only, where the transistors' own transient gives -53.9 dBc.
+
+The input offset is referred to the OTA input: v(vxp) - v(vxn) plus the differential output over
+the loaded gain, with the first-order filter at code 26, the inputs at 0.9 V through 100 Ohm a
+side, vocm at 0.8 V and 1 pF between the outputs. Its figure is the specification's view, the
+schematic, from ``signoff sim signoff/bblpf.toml offset --corner tt --schematic --samples 30``
+(mismatch seeds 1 to 30). Referred to the filter input, the same run's output offset (sigma
+7.14 mV) over the passband gain of 2 gives 3.57 mV. The merged extraction, which ``signoff run
+signoff/bblpf.toml`` simulates, reads lower (2.25 mV), because each of its groups of identical
+fingers takes its own length and width draw, where a schematic instance takes one draw of each
+for all of its fingers.
 
 Corner bank
 -----------

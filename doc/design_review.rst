@@ -24,7 +24,7 @@ built, with its study, cells and benches, ran the trim at 13 points of the range
 63 at three, and added T1 to T4, after which the stage was changed. The review of the trimmed
 filter with its logic also found P1 to P10 (the corner's drift over temperature, the loop margin
 at low codes, the model's distortion over frequency, CI time and the documents). Their parts are
-not built yet, so they are entered when they are.
+not built yet, so they are entered when they are. A reading of the offset row's documents added O1.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +108,11 @@ not built yet, so they are entered when they are.
      - The kit draws each instance's L with a 2 nm sigma and W with 4 nm, not scaled by area. At
        L_u = 0.15 um this adds 1.7 mV and takes sigma to about 3.5 mV.
      - medium
-     - Budget all four mismatch terms and keep the source-side units at 0.3 um or longer.
-     - ``offset`` at tt with 30 fixed seeds; the pair offset in ``make characterize``
+     - Budget all four mismatch terms. The pair's source units are 0.15 um long, for the drain
+       unit's halo threshold (W1), and 132 um wide; on the schematic at tt they give an offset
+       sigma of 2.42 mV at the OTA input over mismatch seeds 1 to 30, against 4 mV.
+     - ``offset`` at tt with 30 fixed seeds (the schematic with ``signoff sim``, the merged
+       extraction in ``signoff run signoff/bblpf.toml``); the pair offset in ``make characterize``
    * - R11
      - V_dsat grows with U_T, so at 1.14 V and 85 C the PMOS load needs 0.23 to 0.26 V against the
        0.215 V left at the 0.925 V output, and the gain at the swing's end falls to about 30 dB.
@@ -443,3 +446,9 @@ not built yet, so they are entered when they are.
        trim lands inside 3% at every crossing. The point is a row of the crossings.
      - ``cascade_trim`` at fast devices, high passives, 85 C, 1.14 V in
        ``characterization/crossings_cascade.toml``
+   * - O1
+     - The offset rows gave the merged extraction's 2.25 mV as the schematic's figure, called their
+       draws alike, and named no reference point.
+     - low
+     - The schematic's 2.42 mV at the OTA input, the extraction's beside it.
+     - ``offset`` with ``--schematic``

@@ -60,7 +60,7 @@ figures that the design sets itself.
 | Loop phase margin | at least 60 deg | 67.3 deg | ss_cold | 7.3 deg |
 | Least gain across a 0.5 Vppd output | at least 28 dB | 33.04 dB | ff_hot | 5.04 dB |
 | OTA input noise at 1 MHz, resistors excluded | at most 12 nV/rtHz | 5.03 nV/rtHz | ss_hot | |
-| Input offset sigma, 30 fixed seeds | at most 4 mV | 2.25 mV | tt | |
+| Input offset sigma at the OTA input, 30 fixed seeds | at most 4 mV | 2.42 mV on the schematic (2.25 mV on the merged extraction) | tt | 1.58 mV |
 | Common-mode loop phase margin | at least 60 deg | 76.7 deg | ss_cold | |
 | Bias settling after 1 us and 20 us ramps | at most 2 us | 0.017 us | ss_hot, 1 us ramp | |
 | Common-mode settling after 1 us and 20 us ramps | at most 2 us | 0 us | every corner | |
@@ -91,6 +91,14 @@ figures that the design sets itself.
 | ctrl: violations after detailed routing | 0 | 0 | | |
 | Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -53.4 dBc, missed (-63.4 at tt) | ss_hot | |
 | Model's HD3 against the transistors' transient at 2 MHz, 0.5 Vppd (project's own) | at most 3 dB | 0.90 dB | ss_cold | |
+
+The offset row is the specification's, on the schematic: `signoff sim signoff/bblpf.toml offset
+--corner tt --schematic --samples 30` gives a sigma of 2.42 mV at the OTA input (v(vxp) - v(vxn)
+plus the output's share over the loaded gain), from mismatch seeds 1 to 30. The merged
+extraction that `signoff run signoff/bblpf.toml` simulates reads 2.25 mV; it is lower because
+each of its groups of identical fingers takes its own length and width draw, where a schematic
+instance takes one for all its fingers. Referred to the filter input, the same schematic run's
+output offset (sigma 7.14 mV) over the passband gain of 2 gives 3.57 mV.
 
 The twelve points of the trim rows are the four corners, the five range corners and the three of
 `signoff/extremes.toml`. The trimmed code runs from 8 (fast devices, high passives, 85 C, 1.14 V)
