@@ -238,15 +238,16 @@ default code 26 are in the README (13.4 mV at most at the corners).
 
 The other rows hold at every corner (``signoff run signoff/bblpf.toml``). The supply current at tt
 rose from 2.05 to 2.22 mA, the CMFB now drawing about 380 uA. The narrower pairs load the outputs
-less, so the loaded UGF rose by about 1% and the CMFB term in the model fell from 0.21 to 0.13 dB at
-60 MHz. The loaded gain at ff_hot fell from 34.07 to 33.98 dB, because the output common mode there
-now sits 10 mV below vocm. The offset sigma on the merged extraction (2.25 mV) and both start-up
-rows are unchanged. The model's HD3 at 2 MHz improved at the slow corners (ss_cold from -44.5 to
--52.9 dBc, ss_hot from -38.8 to -42.4 dBc), since the output common mode no longer drifts under the
-tone. ``signoff run signoff/range.toml`` and ``signoff run signoff/ota.toml`` pass as well, with a
-least loaded gain of 33.35 dB (ff, 1.14 V, 85 C, low passives), against 33.37 dB in the run
-described under Range. ``make crossings`` holds every row at its twelve points, with a least
-common-mode margin of 75.0 degrees (ss, -40 C, 1.32 V, low passives).
+less, so the loaded UGF rose by about 1% and the CMFB term in the model fell from 0.21 to 0.13 dB
+at 60 MHz. The loaded gain at ff_hot fell from 34.07 to 33.98 dB, because the output common mode
+there now sits 10 mV below vocm. The offset sigma on the merged extraction (2.25 mV) and both
+start-up rows are unchanged.
+The model's HD3 at 2 MHz improved at the slow corners (ss_cold from -44.5 to -52.9 dBc, ss_hot from
+-38.8 to -42.4 dBc), since the output common mode no longer drifts under the tone. ``signoff run
+signoff/range.toml`` and ``signoff run signoff/ota.toml`` pass as well, with a least loaded gain of
+33.35 dB (ff, 1.14 V, 85 C, low passives), against 33.37 dB in the run described under Range.
+``make crossings`` holds every row at its twelve points, with a least common-mode margin of 75.0
+degrees (ss, -40 C, 1.32 V, low passives).
 
 ``signoff run signoff/bblpf.toml`` failed its faults check on ``composite_narrow_drain`` at
 ss_cold, with no figure from the model bench. Its operating-point deck does not include
@@ -1186,8 +1187,8 @@ open MIM at the loop's crossover and took the loaded UGF at ss_hot from 278.5 to
 keeper is 0.15 um x 5 um.
 
 **Offset figure given for the wrong view.** The README and the datasheet gave the offset row's
-2.25 mV, which ``signoff run signoff/bblpf.toml`` reads on the merged extraction, as the row's figure,
-while the specification names the schematic. They named no reference point, and the datasheet said
+2.25 mV, which ``signoff run signoff/bblpf.toml`` reads on the merged extraction, as the row's
+figure, while the specification names the schematic. They named no reference point, and the datasheet said
 the merged fingers share one mismatch draw as a schematic instance does. They do not: the merge
 writes each group of identical fingers (equal junction areas) as one instance, and the kit draws L
 (2 nm) and W (4 nm) once an instance, not scaled by area, so the merged netlist averages draws that

@@ -92,13 +92,11 @@ figures that the design sets itself.
 | Closed-loop HD3 at 2 MHz, 0.5 Vppd, stretch (model) | at most -55 dBc | -53.4 dBc, missed (-63.4 at tt) | ss_hot | |
 | Model's HD3 against the transistors' transient at 2 MHz, 0.5 Vppd (project's own) | at most 3 dB | 0.90 dB | ss_cold | |
 
-The offset row is the specification's, on the schematic: `signoff sim signoff/bblpf.toml offset
---corner tt --schematic --samples 30` gives a sigma of 2.42 mV at the OTA input (v(vxp) - v(vxn)
-plus the output's share over the loaded gain), from mismatch seeds 1 to 30. The merged
-extraction that `signoff run signoff/bblpf.toml` simulates reads 2.25 mV; it is lower because
-each of its groups of identical fingers takes its own length and width draw, where a schematic
-instance takes one for all its fingers. Referred to the filter input, the same schematic run's
-output offset (sigma 7.14 mV) over the passband gain of 2 gives 3.57 mV.
+The offset row's 2.42 mV is on the schematic that the specification names, from `signoff sim
+signoff/bblpf.toml offset --corner tt --schematic --samples 30` (mismatch seeds 1 to 30), and is
+referred to the OTA input; the 2.25 mV beside it is the merged extraction's, from `signoff run
+signoff/bblpf.toml`. The datasheet's Performance section says why the two differ and gives the
+figure at the filter input.
 
 The twelve points of the trim rows are the four corners, the five range corners and the three of
 `signoff/extremes.toml`. The trimmed code runs from 8 (fast devices, high passives, 85 C, 1.14 V)
