@@ -280,10 +280,12 @@ make ci
 make signoff
 ```
 
-`bash .ci/run` on a clean clone with an empty HOME, which also installs the packages, took 1247 s
-(20 min 47 s) on an 8-core machine (381 tests passed), and every configuration gave `SIGNOFF PASS`.
-It runs the first stage's configuration, whose planted faults take longest, beside the others. `make
-crossings`, outside CI, took 657 s there (five configurations, two of them the third-order filter's).
+`bash .ci/run` on a clean clone of commit bad38f9 with an empty HOME, which also installs the
+packages, took 1109 s (18 min 29 s) on an 8-core machine (381 tests passed), and every
+configuration gave `SIGNOFF PASS`. It runs the first stage's configuration, whose planted faults
+take longest, beside the others. `make crossings`, outside CI, took 657 s on an 8-core machine
+when the cells last changed (five configurations, two of them the third-order filter's), and has
+not been run since.
 
 `make logic` runs the control logic's testbench and reset test, and `make flow` its OpenROAD flow
 into `build/flow/ctrl/` (about a minute on one core).
